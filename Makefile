@@ -1,0 +1,83 @@
+# Views, sign-off and tests of the droop monitor.
+
+PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+# element sizes, chosen by the size step: the line element and the bin's inverter
+ELEMENT_WN ?= 0.42
+ELEMENT_WP ?= 1.0
+ELEMENT_L ?= 0.35
+BIN_WN ?= 0.42
+BIN_WP ?= 1.0
+BIN_L ?= 0.35
+
+CELLS := dl_buffer dl_latch dl_tgate tdc_flop tdc_bin
+SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
+BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
+cell_sizes = $(if $(filter tdc_bin,$(1)),$(BIN_SIZES),$(SIZES))
+LAYOUT_SOURCES := $(wildcard layout/*.py)
+
+.PHONY: views netlists layouts signoff test check clean FORCE
+
+views: netlists layouts
+
+check: views
+	signoff run signoff/droop_monitor.toml
+	$(PYTHON) -m pytest -q tests
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+signoff: views
+	signoff run signoff/droop_monitor.toml
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the size stamp changes only when the element size does, so views rebuild on a new size
+build/sizes: FORCE
+	@mkdir -p build
+	@echo "$(SIZES) $(BIN_SIZES)" | cmp -s - $@ || echo "$(SIZES) $(BIN_SIZES)" > $@
+
+# schematics and netlists
+
+build/sch/stamp: cells/schematics.py build/sizes
+	$(PYTHON) cells/schematics.py $(SIZES) --bin-wn $(BIN_WN) --bin-wp $(BIN_WP) --bin-l $(BIN_L) --out build/sch
+	@touch $@
+
+netlists: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: build/sch/stamp
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd build/sch && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_subckt 1; set lvs_netlist 1; set undo_type memory' \
+	    -o ../netlist -N $*.spice $*.sch
+	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# devices and layouts
+
+build/devices/list: $(LAYOUT_SOURCES) build/sizes
+	@mkdir -p build/devices
+	for cell in $(CELLS); do \
+	    sizes="$(SIZES)"; [ $$cell = tdc_bin ] && sizes="$(BIN_SIZES)"; \
+	    $(KLAYOUT_PYTHON) layout/assemble.py $$cell $$sizes --devices build/devices/$$cell.list || exit 1; \
+	done
+	sort -u build/devices/*.list > $@
+
+build/devices/stamp: build/devices/list layout/devices.tcl
+	DEVICE_LIST=build/devices/list DEVICE_DIR=build/devices \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl > build/devices/magic.log 2>&1 \
+	    || { cat build/devices/magic.log; exit 1; }
+	@grep -q '^devices.tcl: wrote' build/devices/magic.log || { cat build/devices/magic.log; exit 1; }
+	@touch $@
+
+layouts: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: build/devices/stamp $(LAYOUT_SOURCES)
+	@mkdir -p build/gds
+	DEVICE_DIR=build/devices $(KLAYOUT_PYTHON) layout/assemble.py $* $(call cell_sizes,$*) --gds $@
+
+clean:
+	rm -rf build

@@ -1,0 +1,180 @@
+==============================================================
+Design review of the change to vsweep, encoder and calibration
+==============================================================
+
+This round reviews a proposed change to the plan. A second reader raised four cases (older and
+next edges missing from ``vsweep``, underflow, calibration on a cyclic launch phase, and
+overflow), and the project proposed one change for each. We worked every case at its worst
+corner by hand from the plan's own numbers (element delays, k(V), g = 10 ns / t, the encoder's
+probe order 31, 15/47 and so on), with a short Python model of the six-level search applied to
+the XNOR pattern of the measured, older and second-older edges. Where the plan gives no number
+we ran ngspice-45 on the kit's combined model library, one process and one thread at a time.
+We simulated chains of eight lvt inverter bins (L 0.35 um, Wn/Wp 0.42/1.0 um, each loaded by a
+small lvt inverter gate and 2.5 fF) and of six lvt buffers at tt, ss and ff, at -40, 27 and
+125 C, from 0.9 to 1.5 V, and the same bin without its 2.5 fF at tt 27 C and ss -40 C. Figures
+marked (sim) come from those runs and the rest are hand figures. Our loaded bin came out at
+350 ps at ss and 1.0 V (sim) at all three temperatures, heavier than the plan's "about 300 ps",
+so the hand cases scale our delays to 300 ps there and use the simulations only for ratios
+between supplies and corners. T is taken as 12 ns at ss -40 C (the case's own figure) and
+14 ns at ss 125 C (the first review), and tap R as 0.3 to 1 ns ahead of the chain.
+
+All four cases held for the plan as written. Changes 2 and 4 fix their cases as proposed,
+provided the two end rules are ordered and carried with their own sample. Changes 1 and 3 fix
+their cases only with the amendments below. The change itself brings in R2-2, R2-3, R2-4 and
+R2-8, and change 2 exposes R2-6. No limit of the specification table is eased by any fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 22 10 22 19
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+   * - R2-1
+     - Case 1 held. A single launch from .ic leaves no older edge in the chain and never
+       launches the next one, so ``vsweep`` cannot show a short encoder gap or a next edge at
+       tap R. The first review counts on ``vsweep`` for both.
+     - A 360 ps bin at ss -40 C and 1.0 V puts the older edge 27.8 bins past the measured one
+       (code 2). Bin 31 reads one and the search returns 58. Our own loaded bin takes 350 ps
+       there (sim), which gives g = 28.6 and a code of 60. At ss 125 C with T near 14 ns the
+       next edge is about 4 ns into its path at the sample, and a single launch never has it.
+     - verification hole in rows 1 and 2 and in the gap and tap checks
+     - Take change 1 in the form of R2-2 and R2-3. The multi-launch codes are the sweep's
+       codes at 1.0 and 1.5 V, so monotonic, span_unclipped and polarity_split read them.
+     - ``vsweep`` at 1.0 and 1.5 V at all nine corner and temperature pairs. A pytest of the
+       sweep post-processing with the 360 ps pattern, which must give 58 and a reversal.
+   * - R2-2
+     - A preloaded older edge is placed by the initial conditions, not by the drawn line. At
+       the start of the measured launch the older edge is still in the line, so a logic-level
+       .ic puts it on a stage boundary, and a position taken from the tool's model carries the
+       model's error.
+     - ss -40 C, 1.0 V, 300 ps bins, code 2. The gap margin k + g - 31 is 4.3 bins. One
+       open-latch stage (about 2.1 times our 349 ps buffer (sim), so near 730 ps) is 2.4 bins,
+       and a line 10 % slower than modelled leaves the older edge about 0.9 ns (3 bins) further
+       on than a die would.
+     - hides the fault that R2-1 looks for
+     - No preload. Each multi-launch run starts from the uniform .ic one period before the
+       measured launch and keeps LAUNCH and CLK running. The first sample, which has no older
+       edge, is dropped, and the measured sample and the one after it (the other polarity) are
+       used.
+     - ``vsweep`` runs of R2-1. A pytest that the post-processing drops the first sample of a
+       multi-launch run.
+   * - R2-3
+     - The multi-launch points do not fit the budget of the plan, section CI time, as
+       proposed.
+     - At the plan's 2 s per simulated ns and about 13 ns per single launch, the planned
+       ``vsweep`` (16 launches at each of nine pairs and 13 at each of five Monte Carlo
+       samples) already comes to about 90 CPU minutes, the whole 45-minute target on the two
+       cores the first review counted. Running 18 points on to a captured code (T plus three
+       periods, about 42 ns) adds about 17 CPU minutes, or 35 if both polarities run so.
+     - blocks CI
+     - Use the runs of R2-2, which stop about 1 ns after the third sample (about 33 ns) and
+       take the code from the sampled pattern with the encoder's probe order and end rules. At
+       1.0 V the runs at s and s-1 replace the calibration launches and the second polarity,
+       and at 1.5 V one run replaces two launches. That adds about 10 CPU minutes. The CI
+       budget table carries the measured seconds before ``vsweep`` is merged, any shortfall is
+       found elsewhere in that table, and the plan drops "each sweep point simulates one
+       launch".
+     - CI budget table with measured seconds per run, and CI wall time.
+   * - R2-4
+     - The new ``monitor`` comparison with the static transfer fails falsely unless both come
+       from the same netlist view, corner, temperature and launch-phase setting, and unless it
+       allows for the polarity split and the supply's settling.
+     - ``monitor`` runs first on the top schematic. A bin without its 2.5 fF of route takes
+       129 ps against 184 ps with it at tt 27 C and 1.2 V (sim), so if only the bins change, a
+       code near 22 on the extracted sensor reads near 31 on the schematic. A sample launched
+       during a supply step sees two supplies, and the polarities may differ by one bin.
+     - false failures, or a tolerance loose enough to hide R2-1
+     - Expected codes come from ``vsweep`` on the same view, corner, temperature and setting,
+       with the monitor's supply levels among the sweep points. A code passes when it lies
+       between the two polarities' codes (one bin either side where one polarity was swept),
+       and only samples launched after the supply has settled are compared. The count is a
+       figure of its own (code_errors), so readback keeps the meaning the specification table
+       gives it.
+     - ``monitor`` at every pair. A pytest of the comparison on a recorded stepped run.
+   * - R2-5
+     - Case 2 held. Below the calibrated range the older edge is already in the chain, so the
+       pattern is 0...0 1...1 and the search returns a high code, not the 0 that the plan,
+       section Launch, reference and the encoder, promises. Change 2 fixes it and breaks no
+       valid pattern, because a valid pattern with bin 0 at zero is code 0 and an edge on bin 0
+       reads 0 or 1 either way.
+     - ss -40 C, T = 12 ns, 300 ps bins at 1.0 V (sim ratios). Code 0 holds only near
+       0.983 V. The search returns 62 at 0.98 V, 61 at 0.975 V and 52 at 0.95 V, so a droop to
+       0.95 V sets HIGH near 62 and LOW misses it. The same codes stop the calibration search
+       at a setting that puts the 1.0 V edge before the chain. A bin-0 bit taken from the next
+       sample would force a valid code to 0 and let the next underflow through.
+     - blocks rows 1 and 2 through calibration, and gives false watermarks below 1.0 V
+     - Take change 2. Bins 0 and 63 travel with their own sample through the search's
+       registered stages to the code register, and code 0 takes priority over code M.
+     - pytest of the encoder model with these patterns. A short bench of the encoder netlist at
+       ss -40 C and 1.0 V on the patterns of R2-5, R2-6 and R2-9, beside its timing table.
+   * - R2-6
+     - With change 2 the encoder's gap binds where bin 0 is first passed, about two bins below
+       1.0 V, not at 1.0 V where the plan states it. The exact condition is k + g > 31 for
+       0 < k <= 31 and k + g > 63 above.
+     - ss -40 C, T = 12 ns, bins of 310 ps at 1.0 V, inside the plan's 312 ps. Where the code
+       reaches 0 the bin is 327 ps and g = 30.6, so for 0 < k < 0.22 (about 2 mV of supply)
+       bins 0 and 31 both read one and the code is 62. At 312 ps the window is 0.34 bins.
+     - a false high code when a slow droop crosses the window
+     - The size step checks the gap at the supply where each polarity's predicted code is 0,
+       at every corner and temperature, and keeps g of at least 32 there (about 297 ps or less
+       at 1.0 V for T = 12 ns).
+     - Size-step pytest with this case. One multi-launch ``vsweep`` run at the supply of
+       predicted code 1 at the slowest pair (about 1 CPU minute).
+   * - R2-7
+     - Case 3 held for the plan's "smallest setting whose code is at least 2". Change 3 has
+       one solution per 64-setting cycle at both corners we worked (ss -40 C and ff -40 C). 64
+       steps are one period, the codes below 2 form one run per cycle (the wrap falls to 0 with
+       change 2 and to high codes without), and that run spans the R-to-chain time plus two
+       bins, more than one 156.25 ps step. Two tries from the prediction do not reach a
+       crossing further off.
+     - ff -40 C, 171 ps bins at 1.0 V (0.91 bins per step), crossing at setting 46. From
+       setting 0 the plan's rule stops at once with code 18, and with a span near 52 bins (T
+       near 8 ns) the code reaches 64 near 1.45 V. A 3 % error in a 12 ns T is 2.3 settings,
+       beyond the prediction and its neighbour.
+     - blocks calibration on a die and row 2 after it, and the bench calibration when the
+       prediction is off
+     - Take change 3. The bench searches from the prediction and steps down or up until
+       code(s-1) < 2 <= code(s), and each extra step is a launch in the CI budget table.
+     - pytest of the search from setting 0, across the 63-to-0 wrap, from predictions three
+       settings off, and on code tables whose wrap reads 0 or high codes. ``vsweep``
+       calibration at every pair.
+   * - R2-8
+     - Change 3 does not say which launch is read. Consecutive samples alternate polarity and
+       may differ by up to one bin, so the rule is met at settings one or two apart depending
+       on the sample read.
+     - ss -40 C, 0.52 bins per step at 1.0 V, split 0.99 bin. The crossing moves 1 to 2
+       settings, which moves the 1.5 V code by 1.3 to 2.6 bins (119 ps bins there). At ff
+       -40 C the move is 1 to 2 settings and 1.9 to 3.9 bins. A span of 60 bins from code 2,
+       which the tool accepts, leaves 2 bins below 64.
+     - can overflow row 2 (span_unclipped) depending on the sample read
+     - At each setting read two consecutive codes and use the lower. The tool predicts the
+       setting by the same rule and checks that the higher polarity's code at 1.5 V, with one
+       step of setting quantisation, stays at 63 or below. ``vsweep`` reads both polarities at
+       s-1 and s with the runs of R2-2.
+     - pytest of the search on alternating code tables. Size-step pytest of the top code.
+       ``vsweep`` polarity_split and span_unclipped at every pair.
+   * - R2-9
+     - Case 4 held. Read as an override, "bin M-1 reading one gives code M" reports 64 whenever
+       the older edge lies inside the chain, which at code 2 is any bin slower than 164 ps.
+       Change 4 fixes it and still gives 64 for an edge that has left the chain (every bin one)
+       and 63 for 63 < k < 64.
+     - Code 2 at 1.0 V with the older edge at bin 35 (ss -40 C, 300 ps), 46 (tt 27 C, 227 ps)
+       or 61 (ff -40 C, 171 ps) reads 64 at every pair, and calibration never finds code 2.
+       Without the priority of R2-5, an underflow with k = -3.5 and g = 34 (zeros to bin 30,
+       ones from 31 to 63) ends the search at 63 with bin 63 one and reads 64.
+     - blocks rows 1 and 2 at every pair
+     - Take change 4 with the priority and carried bits of R2-5. The two rules add about two
+       gate levels after the last search stage, which must close at ss -40 C and 1.0 V.
+     - pytest of the encoder model (k = 64, k = 63.5, k = 2 with the older edge at 52, the
+       underflow above). The encoder bench of R2-5. ``vsweep`` at 1.5 V at ff.
+
+Some points are left open. The next edge's margin at tap R at 1.5 V needs the line, R and the
+sample path from the size step, so we could only show that a single launch cannot see it. The
+CI figures are hand figures at the plan's rate until the CI budget table holds measured
+seconds. The absolute bin delay depends on the drawn flop input and route (ours was 350 ps
+where the plan expects about 300 ps), and the cases above move with it, so each must be run
+again on the extracted bin once it exists.

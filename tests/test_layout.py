@@ -1,0 +1,80 @@
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT
+
+import kit
+import row
+
+MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+
+
+def test_device_list_of_the_buffer(tmp_path):
+    listing = tmp_path / "list"
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "assemble.py"), "dl_buffer",
+                             "--wn", "0.5", "--wp", "1.2", "--l", "0.4", "--devices", str(listing)],
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert listing.read_text().split("\n") == [
+        "nlvt_w0p50_l0p40_top nfet_01v8_lvt 0.5 0.4 top",
+        "plvt_w1p20_l0p40_bottom pfet_01v8_lvt 1.2 0.4 bottom",
+        "",
+    ]
+
+
+def test_a_device_wider_than_the_row_is_refused():
+    cell = row.Row("probe", [("p", 2.01, 0.35, "bottom")])
+    with pytest.raises(ValueError, match="wider than the row"):
+        cell.fet("p", 2.01, 0.35, "bottom", 0.0)
+
+
+def test_an_undeclared_device_is_refused():
+    cell = row.Row("probe", [("n", 0.42, 0.35, "top")])
+    with pytest.raises(RuntimeError, match="not in the cell's device list"):
+        cell.fet("n", 0.42, 0.5, "top", 0.0)
+
+
+def garbled_device(path, diffusions):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("garbled")
+    for i in range(diffusions):
+        cell.shapes(layout.layer(*kit.DIFF)).insert(db.Box(i * 1000, 0, i * 1000 + 500, 420))
+    layout.write(str(path))
+
+
+@pytest.mark.parametrize("diffusions", [0, 2])
+def test_a_garbled_device_is_refused(tmp_path, diffusions):
+    path = tmp_path / "garbled.gds"
+    garbled_device(path, diffusions)
+    drawing = kit.Drawing("probe")
+    with pytest.raises(RuntimeError, match="expected one diffusion box"):
+        drawing.device(str(path))
+
+
+def run_devices_tcl(tmp_path, text):
+    listing = tmp_path / "list"
+    listing.write_text(text)
+    env = dict(os.environ, DEVICE_LIST=str(listing), DEVICE_DIR=str(tmp_path / "out"))
+    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
+                           os.path.join(ROOT, "layout", "devices.tcl")],
+                          capture_output=True, text=True, env=env, cwd=tmp_path, timeout=120)
+
+
+def test_devices_tcl_draws_the_listed_device(tmp_path):
+    result = run_devices_tcl(tmp_path, "nlvt_w0p42_l0p35_top nfet_01v8_lvt 0.42 0.35 top\n")
+    assert "devices.tcl: wrote 1 devices" in result.stdout
+    device = kit.Drawing("probe").device(str(tmp_path / "out" / "nlvt_w0p42_l0p35_top.gds"))
+    assert device.diff.top - device.diff.bottom == pytest.approx(0.42)
+    assert device.gate.bottom > device.diff.top
+
+
+def test_devices_tcl_stops_on_a_garbled_line(tmp_path):
+    result = run_devices_tcl(tmp_path, "nlvt_w0p42_l0p35_top nfet_01v8_lvt 0.42\n")
+    assert "bad line" in result.stdout + result.stderr
+    assert "wrote" not in result.stdout
+    assert not (tmp_path / "out" / "nlvt_w0p42_l0p35_top.gds").exists()

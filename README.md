@@ -1,0 +1,69 @@
+# weydroopsizer
+
+weydroopsizer sizes an all-digital supply-droop sensor on SKY130: a supply-sensitive delay line
+feeding a TDC chain of inverter bins, whose thermometer edge moves with VDD. The sizing tool
+predicts the sensor from element models fitted to ngspice characterisation of the drawn cells,
+and two drawn blocks prove it: the sensor, and a dual-port 16 x 8 register file that logs its
+codes and high and low watermarks. The specification table is
+`signoff/droop_monitor.limits.toml`, a locked copy that is never edited here.
+
+The work so far is the leaf cells that every block stands on. The sizing tool and the blocks
+come next, and `signoff/pending` lists everything of the specification that is not built or
+not met yet.
+
+| cell | contents |
+|---|---|
+| `dl_buffer` | delay-line buffer, two lvt inverters |
+| `dl_latch` | delay-line open latch: transmission gate held on, two inverters, keeper held off |
+| `dl_tgate` | delay-line transmission gate held on, with its restoring inverter |
+| `tdc_flop` | the TDC's sampling flop, master-slave, D, CLK, Q |
+| `tdc_bin` | one TDC bin: an inverter driving the next bin and its own `tdc_flop` |
+
+Sizes and the reasons for them are in `doc/cells.md`.
+
+## Set-up
+
+The project needs these tools on PATH, with the SKY130 kit (sky130A) under `$PDK_ROOT`:
+
+- `signoff`, the sign-off command. It judges the layouts, netlists and benches against the
+  specification. Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
+  means that everything that failed is on `signoff/pending`.
+- Magic (device generation, DRC and extraction through `signoff`), netgen (LVS), xschem
+  (netlists), ngspice (benches), KLayout.
+
+Python packages are listed in `requirements.txt` (klayout for the layout scripts, NumPy, and
+pytest for the tests):
+
+    python3 -m venv build/venv
+    build/venv/bin/pip install -r requirements.txt
+    export PATH=$PWD/build/venv/bin:$PATH
+
+## Build and test
+
+    make check
+
+builds every view (`make views`: schematics and netlists with xschem, devices with Magic's
+generator, layouts with the KLayout scripts in `layout/`, all into `build/`), runs
+`signoff run signoff/droop_monitor.toml` whole, runs the tests with pytest, and prints
+`signoff/pending`. `.ci/run` installs what CI needs and calls `make check`.
+
+The element sizes are Makefile variables (`ELEMENT_WN`, `ELEMENT_WP`, `ELEMENT_L` for the line
+elements and `BIN_WN`, `BIN_WP`, `BIN_L` for the bin's inverter), for example
+
+    make views ELEMENT_WP=1.2
+
+The committed schematics in `cells/` are typed out by `cells/schematics.py` at the default
+sizes, and sign-off checks that they equal the ones just built.
+
+## Layout
+
+| path | contents |
+|---|---|
+| `layout/devices.tcl` | draws every device in use with Magic's generator, one GDS each |
+| `layout/kit.py` | layers, rules and drawing helpers |
+| `layout/row.py` | the common row: rails, taps, wells, device bands |
+| `layout/elements.py` | the delay-line elements |
+| `layout/flop.py` | the sampling flop and the TDC bin |
+| `layout/assemble.py` | command line: one cell's layout, or its device list |
+
+Design notes and reviews are in `doc/`.
