@@ -1,23 +1,97 @@
-* element cells: delay of a loaded element
-* Each element drives a copy of itself, as in the line; the first copy shapes the edge.
+* leaf cells: loaded delays, clock-to-Q and leakage
+* Every element drives a copy of itself, as in a line or chain; the first copy shapes the edge.
+* Each cell kind has its own supply, so that its leakage can be read apart.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vin in 0 pulse(0 {vdd} 0.2n 50p 50p 4.8n 10n)
+vbuffer vdd_buffer 0 {vdd}
+vtgate vdd_tgate 0 {vdd}
+vlatch vdd_latch 0 {vdd}
+vbin vdd_bin 0 {vdd}
+vflop vdd_flop 0 {vdd}
 
-xshape in a vdd vss dl_buffer
-xdut a y vdd vss dl_buffer
-xload y z vdd vss dl_buffer
+vin in 0 pulse(0 {vdd} 0.2n 50p 50p 4.8n 10n)
+vclk clk 0 pulse(0 {vdd} 2.5n 50p 50p 4.95n 10n)
+vd d 0 pulse(0 {vdd} 1n 50p 50p 5n 10n)
+vlow low 0 0
+
+* delay-line elements
+xbuffer1 in b1 vdd_buffer vss dl_buffer
+xbuffer2 b1 b2 vdd_buffer vss dl_buffer
+xbuffer3 b2 b3 vdd_buffer vss dl_buffer
+xtgate1 in t1 vdd_tgate vss dl_tgate
+xtgate2 t1 t2 vdd_tgate vss dl_tgate
+xtgate3 t2 t3 vdd_tgate vss dl_tgate
+xlatch1 in l1 vdd_latch vss dl_latch
+xlatch2 l1 l2 vdd_latch vss dl_latch
+xlatch3 l2 l3 vdd_latch vss dl_latch
+
+* TDC bins with the sampling clock held low, so each master is open as the edge goes by
+xbin1 in low n1 q1 vdd_bin vss tdc_bin
+xbin2 n1 low n2 q2 vdd_bin vss tdc_bin
+xbin3 n2 low n3 q3 vdd_bin vss tdc_bin
+
+* sampling flop: D rises at 1 ns and falls at 6 ns, CLK rises at 2.5 ns and 7.5 ns
+xflop d clk q vdd_flop vss tdc_flop
+cq q 0 2f
 
 .control
 set num_threads=1
 tran 2p 10.4n
 let half = v(vdd)[0] / 2
-meas tran rise_s trig v(a) val=$&half rise=1 targ v(y) val=$&half rise=1
-meas tran fall_s trig v(a) val=$&half fall=1 targ v(y) val=$&half fall=1
-let buffer_rise_ps = rise_s * 1e12
-let buffer_fall_ps = fall_s * 1e12
+
+meas tran buffer_rise_s trig v(b1) val=$&half rise=1 targ v(b2) val=$&half rise=1
+meas tran buffer_fall_s trig v(b1) val=$&half fall=1 targ v(b2) val=$&half fall=1
+meas tran tgate_rise_s trig v(t1) val=$&half fall=1 targ v(t2) val=$&half rise=1
+meas tran tgate_fall_s trig v(t1) val=$&half rise=1 targ v(t2) val=$&half fall=1
+meas tran latch_rise_s trig v(l1) val=$&half rise=1 targ v(l2) val=$&half rise=1
+meas tran latch_fall_s trig v(l1) val=$&half fall=1 targ v(l2) val=$&half fall=1
+meas tran bin_rise_s trig v(n1) val=$&half fall=1 targ v(n2) val=$&half rise=1
+meas tran bin_fall_s trig v(n1) val=$&half rise=1 targ v(n2) val=$&half fall=1
+meas tran flop_rise_s trig v(clk) val=$&half rise=1 targ v(q) val=$&half rise=1
+meas tran flop_fall_s trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1
+
+* leakage: the mean of the two static states, per cell
+meas tran buffer_high_a avg i(vbuffer) from=4.2n to=4.9n
+meas tran buffer_low_a avg i(vbuffer) from=9.2n to=9.9n
+meas tran tgate_high_a avg i(vtgate) from=4.2n to=4.9n
+meas tran tgate_low_a avg i(vtgate) from=9.2n to=9.9n
+meas tran latch_high_a avg i(vlatch) from=4.2n to=4.9n
+meas tran latch_low_a avg i(vlatch) from=9.2n to=9.9n
+meas tran bin_high_a avg i(vbin) from=4.2n to=4.9n
+meas tran bin_low_a avg i(vbin) from=9.2n to=9.9n
+meas tran flop_high_a avg i(vflop) from=4.2n to=4.9n
+meas tran flop_low_a avg i(vflop) from=9.2n to=9.9n
+
+let buffer_rise_ps = buffer_rise_s * 1e12
+let buffer_fall_ps = buffer_fall_s * 1e12
+let tgate_rise_ps = tgate_rise_s * 1e12
+let tgate_fall_ps = tgate_fall_s * 1e12
+let latch_rise_ps = latch_rise_s * 1e12
+let latch_fall_ps = latch_fall_s * 1e12
+let bin_rise_ps = bin_rise_s * 1e12
+let bin_fall_ps = bin_fall_s * 1e12
+let flop_rise_ps = flop_rise_s * 1e12
+let flop_fall_ps = flop_fall_s * 1e12
+let buffer_leak_na = -(buffer_high_a + buffer_low_a) / 6 * 1e9
+let tgate_leak_na = -(tgate_high_a + tgate_low_a) / 6 * 1e9
+let latch_leak_na = -(latch_high_a + latch_low_a) / 6 * 1e9
+let bin_leak_na = -(bin_high_a + bin_low_a) / 6 * 1e9
+let flop_leak_na = -(flop_high_a + flop_low_a) / 2 * 1e9
 echo "buffer_rise_ps = $&buffer_rise_ps"
 echo "buffer_fall_ps = $&buffer_fall_ps"
+echo "tgate_rise_ps = $&tgate_rise_ps"
+echo "tgate_fall_ps = $&tgate_fall_ps"
+echo "latch_rise_ps = $&latch_rise_ps"
+echo "latch_fall_ps = $&latch_fall_ps"
+echo "bin_rise_ps = $&bin_rise_ps"
+echo "bin_fall_ps = $&bin_fall_ps"
+echo "flop_rise_ps = $&flop_rise_ps"
+echo "flop_fall_ps = $&flop_fall_ps"
+echo "buffer_leak_na = $&buffer_leak_na"
+echo "tgate_leak_na = $&tgate_leak_na"
+echo "latch_leak_na = $&latch_leak_na"
+echo "bin_leak_na = $&bin_leak_na"
+echo "flop_leak_na = $&flop_leak_na"
 .endc
 .end

@@ -25,18 +25,18 @@ EDGE = 0.3
 
 N_SIZE = (0.42, 0.15)
 
-# left to right; an inverter is (kind, pfet W, pfet L), a pass gate (kind, pfet L)
+# left to right; each column is (kind, pfet W, pfet L), kind being inverter or pass gate
 COLUMNS = {
     "clock": ("inverter", 0.84, 0.35),
-    "master_gate": ("gate", 0.35),
-    "master_hold": ("gate", 1.0),
-    "master_keep": ("inverter", 0.42, 1.0),
-    "master": ("inverter", 0.42, 0.35),
+    "master_gate": ("gate", 0.42, 0.35),
+    "master_hold": ("gate", 0.42, 0.7),
+    "master_keep": ("inverter", 0.42, 0.7),
+    "master": ("inverter", 0.84, 0.35),
     "clock_buffer": ("inverter", 0.84, 0.35),
-    "slave_gate": ("gate", 0.35),
-    "slave_hold": ("gate", 1.0),
-    "slave_keep": ("inverter", 0.42, 1.0),
-    "slave": ("inverter", 0.42, 1.0),
+    "slave_gate": ("gate", 0.84, 0.35),
+    "slave_hold": ("gate", 0.42, 0.7),
+    "slave_keep": ("inverter", 0.42, 0.7),
+    "slave": ("inverter", 0.42, 0.35),
     "output": ("inverter", 0.84, 0.35),
 }
 
@@ -44,7 +44,7 @@ COLUMNS = {
 def column_devices(spec):
     if spec[0] == "inverter":
         return ("n", *N_SIZE, "top"), ("p", spec[1], spec[2], "bottom")
-    return ("n", *N_SIZE, "bottom"), ("p", 0.42, spec[1], "top")
+    return ("n", *N_SIZE, "bottom"), ("p", spec[1], spec[2], "top")
 
 
 def tdc_flop_devices(wn=None, wp=None, length=None):
