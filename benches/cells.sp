@@ -10,10 +10,11 @@ vlatch vdd_latch 0 {vdd}
 vbin vdd_bin 0 {vdd}
 vflop vdd_flop 0 {vdd}
 
-vin in 0 pulse(0 {vdd} 0.2n 50p 50p 4.8n 10n)
-vclk clk 0 pulse(0 {vdd} 2.5n 50p 50p 4.95n 10n)
-vd d 0 pulse(0 {vdd} 1n 50p 50p 5n 10n)
-vlow low 0 0
+* CLK rises at 5, 15 and 25 ns; the first edge sets every flop, so none starts from the
+* operating point's midway state
+vin in 0 pwl(0 0 10.2n 0 10.25n {vdd} 20.2n {vdd} 20.25n 0)
+vclk clk 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+vd d 0 pwl(0 0 10n 0 10.05n {vdd} 20n {vdd} 20.05n 0)
 
 * delay-line elements
 xbuffer1 in b1 vdd_buffer vss dl_buffer
@@ -26,18 +27,18 @@ xlatch1 in l1 vdd_latch vss dl_latch
 xlatch2 l1 l2 vdd_latch vss dl_latch
 xlatch3 l2 l3 vdd_latch vss dl_latch
 
-* TDC bins with the sampling clock held low, so each master is open as the edge goes by
-xbin1 in low n1 q1 vdd_bin vss tdc_bin
-xbin2 n1 low n2 q2 vdd_bin vss tdc_bin
-xbin3 n2 low n3 q3 vdd_bin vss tdc_bin
+* TDC bins: the edges pass while CLK is low, with every master open
+xbin1 in clk n1 q1 vdd_bin vss tdc_bin
+xbin2 n1 clk n2 q2 vdd_bin vss tdc_bin
+xbin3 n2 clk n3 q3 vdd_bin vss tdc_bin
 
-* sampling flop: D rises at 1 ns and falls at 6 ns, CLK rises at 2.5 ns and 7.5 ns
+* sampling flop: captures 0 at 5 ns, 1 at 15 ns and 0 at 25 ns
 xflop d clk q vdd_flop vss tdc_flop
 cq q 0 2f
 
 .control
 set num_threads=1
-tran 2p 10.4n
+tran 2p 30n
 let half = v(vdd)[0] / 2
 
 meas tran buffer_rise_s trig v(b1) val=$&half rise=1 targ v(b2) val=$&half rise=1
@@ -48,20 +49,20 @@ meas tran latch_rise_s trig v(l1) val=$&half rise=1 targ v(l2) val=$&half rise=1
 meas tran latch_fall_s trig v(l1) val=$&half fall=1 targ v(l2) val=$&half fall=1
 meas tran bin_rise_s trig v(n1) val=$&half fall=1 targ v(n2) val=$&half rise=1
 meas tran bin_fall_s trig v(n1) val=$&half rise=1 targ v(n2) val=$&half fall=1
-meas tran flop_rise_s trig v(clk) val=$&half rise=1 targ v(q) val=$&half rise=1
-meas tran flop_fall_s trig v(clk) val=$&half rise=2 targ v(q) val=$&half fall=1
+meas tran flop_rise_s trig v(clk) val=$&half rise=1 td=14n targ v(q) val=$&half rise=1 td=14n
+meas tran flop_fall_s trig v(clk) val=$&half rise=1 td=24n targ v(q) val=$&half fall=1 td=24n
 
 * leakage: the mean of the two static states, per cell
-meas tran buffer_high_a avg i(vbuffer) from=4.2n to=4.9n
-meas tran buffer_low_a avg i(vbuffer) from=9.2n to=9.9n
-meas tran tgate_high_a avg i(vtgate) from=4.2n to=4.9n
-meas tran tgate_low_a avg i(vtgate) from=9.2n to=9.9n
-meas tran latch_high_a avg i(vlatch) from=4.2n to=4.9n
-meas tran latch_low_a avg i(vlatch) from=9.2n to=9.9n
-meas tran bin_high_a avg i(vbin) from=4.2n to=4.9n
-meas tran bin_low_a avg i(vbin) from=9.2n to=9.9n
-meas tran flop_high_a avg i(vflop) from=4.2n to=4.9n
-meas tran flop_low_a avg i(vflop) from=9.2n to=9.9n
+meas tran buffer_high_a avg i(vbuffer) from=14n to=14.9n
+meas tran buffer_low_a avg i(vbuffer) from=24n to=24.9n
+meas tran tgate_high_a avg i(vtgate) from=14n to=14.9n
+meas tran tgate_low_a avg i(vtgate) from=24n to=24.9n
+meas tran latch_high_a avg i(vlatch) from=14n to=14.9n
+meas tran latch_low_a avg i(vlatch) from=24n to=24.9n
+meas tran bin_high_a avg i(vbin) from=14n to=14.9n
+meas tran bin_low_a avg i(vbin) from=24n to=24.9n
+meas tran flop_high_a avg i(vflop) from=14n to=14.9n
+meas tran flop_low_a avg i(vflop) from=24n to=24.9n
 
 let buffer_rise_ps = buffer_rise_s * 1e12
 let buffer_fall_ps = buffer_fall_s * 1e12

@@ -31,13 +31,13 @@ COLUMNS = {
     "master_gate": ("gate", 0.42, 0.35),
     "master_hold": ("gate", 0.42, 0.7),
     "master_keep": ("inverter", 0.42, 0.7),
-    "master": ("inverter", 0.84, 0.35),
+    "master": ("inverter", 0.42, 0.35),
     "clock_buffer": ("inverter", 0.84, 0.35),
-    "slave_gate": ("gate", 0.84, 0.35),
+    "slave_gate": ("gate", 0.42, 0.35),
     "slave_hold": ("gate", 0.42, 0.7),
     "slave_keep": ("inverter", 0.42, 0.7),
-    "slave": ("inverter", 0.42, 0.35),
-    "output": ("inverter", 0.84, 0.35),
+    "slave": ("inverter", 0.42, 0.5),
+    "output": ("inverter", 0.42, 0.35),
 }
 
 
