@@ -10,8 +10,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 ELEMENT_WN ?= 0.42
 ELEMENT_WP ?= 1.0
 ELEMENT_L ?= 0.35
-BIN_WN ?= 0.42
-BIN_WP ?= 1.0
+BIN_WN ?= 1.0
+BIN_WP ?= 2.0
 BIN_L ?= 0.35
 
 CELLS := dl_buffer dl_latch dl_tgate tdc_flop tdc_bin
