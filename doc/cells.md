@@ -104,10 +104,11 @@ and L comes from the plan's leakage and drive table.
 
 The first drawing had 1.0 um keepers and a 1.0 um slave inverter. In a probe run of ngspice on
 that extracted flop at ss, -40 C, 1.0 V the slave node settled too slowly and the flop stored
-wrong values, while the schematic, without the wiring, still worked. Widening the master inverter
-and the slave gate to 0.84 um made clock-to-Q about 0.7 ns shorter at that corner in the same kind
-of probe run, but cost 0.5 uA of leakage per flop at ff, 125 C (`signoff sim`, as above), so they
-are back at 0.42 um. 2.2 ns still leaves most of a period to the XNOR register.
+wrong values, while the schematic, without the wiring, still worked. A second version had the master
+inverter, the slave gate and the output inverter at 0.84 um and the slave inverter at L 0.35 um.
+On the cell bench it gave 1479/1430 ps clock-to-Q at ss, -40 C, 1.0 V but 2.23 uA of leakage at
+ff, 125 C, so those pfets are back at 0.42 um (and L 0.5 um in the slave inverter). 2.2 ns still
+leaves most of a period to the XNOR register.
 
 The flop's leakage, 1.70 uA at ff, 125 C, 1.2 V, is the largest item in the sensor. With 65 flops
 and 64 bin inverters the TDC alone leaks about 150 uA, against the plan's first tally of 50 uA for
