@@ -45,16 +45,6 @@ def dl_buffer(wn, wp, length):
 
 # shared pieces of dl_tgate and dl_latch
 
-def bar(cell, lower, upper):
-    """Join an nfet strip and a pfet strip above it on met1; returns the bar's x centre."""
-    left = max(lower.left, upper.left) - 0.03
-    right = min(lower.right, upper.right) + 0.03
-    if right - left < 0.14:
-        raise ValueError("strips too far apart for a straight bar")
-    cell.box(MET1, left, lower.bottom, right, upper.top)
-    return (left + right) / 2
-
-
 def pass_gate(cell, x, wn, wp, length):
     """A transmission gate held on, its pfet shifted right of its nfet so that each gate strap
     reaches the far rail past the other device. The nfet's right and the pfet's left strip
@@ -70,7 +60,7 @@ def pass_gate(cell, x, wn, wp, length):
 
     cell.box(LI1, nfet.gate.cx - STRAP_HALF, nfet.gate.bottom, nfet.gate.cx + STRAP_HALF, ROW_HEIGHT)
     cell.box(LI1, pfet.gate.cx - STRAP_HALF, 0.0, pfet.gate.cx + STRAP_HALF, pfet.gate.top)
-    middle_x = bar(cell, nfet.right, pfet.left)
+    middle_x = cell.strip_bar(nfet.right, pfet.left)
     return nfet, pfet, middle_x
 
 
@@ -132,8 +122,8 @@ def dl_latch(wn, wp, length):
     p4 = cell.fet("p", wp, length, "top", n4.diff.cx - cell.device_width("p", wp, length, "top") / 2)
     cell.box(LI1, n4.gate.cx - STRAP_HALF, 0.0, n4.gate.cx + STRAP_HALF, n4.gate.top)
     cell.box(LI1, p4.gate.cx - STRAP_HALF, p4.gate.bottom, p4.gate.cx + STRAP_HALF, ROW_HEIGHT)
-    y_bar = bar(cell, n4.left, p4.left)
-    bar(cell, n4.right, p4.right)
+    y_bar = cell.strip_bar(n4.left, p4.left)
+    cell.strip_bar(n4.right, p4.right)
 
     # node x: pass gate, first inverter's gate and keeper, joined through the track
     drop(cell, n1.left, n1.left.top)

@@ -99,16 +99,18 @@ class Row(Drawing):
         self.box(LI1, x - 0.085, nfet.gate.bottom, x + 0.085, pfet.gate.top)
         return x
 
-    def drain_bar(self, nfet, pfet, side="right"):
-        """Join two source/drain strips across the channel on met1; returns the bar's x centre."""
-        a = getattr(nfet, side)
-        b = getattr(pfet, side)
-        left = max(a.left, b.left) - 0.03
-        right = min(a.right, b.right) + 0.03
+    def strip_bar(self, lower, upper):
+        """Join an nfet strip and a pfet strip above it on met1; returns the bar's x centre."""
+        left = max(lower.left, upper.left) - 0.03
+        right = min(lower.right, upper.right) + 0.03
         if right - left < 0.14:
             raise ValueError("source/drain strips too far apart for a straight bar")
-        self.box(MET1, left, a.bottom, right, b.top)
+        self.box(MET1, left, lower.bottom, right, upper.top)
         return (left + right) / 2
+
+    def drain_bar(self, nfet, pfet, side="right"):
+        """Join the same-side source/drain strips of a column across the channel."""
+        return self.strip_bar(getattr(nfet, side), getattr(pfet, side))
 
 
 def snap_width(width):

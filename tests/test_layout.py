@@ -10,7 +10,7 @@ from conftest import ROOT
 import kit
 import row
 
-MAGICRC = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "magic", "sky130A.magicrc")
+MAGICRC = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", "sky130A.magicrc")
 
 
 def test_device_list_of_the_buffer(tmp_path):
