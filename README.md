@@ -31,8 +31,8 @@ The project needs these tools on PATH, with the SKY130 kit (sky130A) under `$PDK
 - Magic (device generation, DRC and extraction through `signoff`), netgen (LVS), xschem
   (netlists), ngspice (benches), KLayout.
 
-Python packages are listed in `requirements.txt` (klayout for the layout scripts, NumPy, and
-pytest for the tests):
+Python packages are listed in `requirements.txt` (klayout for the layout scripts and pytest for
+the tests):
 
     python3 -m venv build/venv
     build/venv/bin/pip install -r requirements.txt
