@@ -1,7 +1,13 @@
 """The TDC's sampling flop and its bin."""
 
-from kit import LI1, MCON, MET1
-from row import ROW_HEIGHT, Row, gate_input, inverter_column, snap_width
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
+
+from kit import LI1, MCON, MET1  # noqa: E402
+from schematics import FLOP  # noqa: E402
+from row import ROW_HEIGHT, Row, gate_input, inverter_column, snap_width  # noqa: E402
 
 # met1 tracks: one in the VSS band, three in the VDD band, six in the channel
 VSS_TRACK = 0.825
@@ -23,28 +29,34 @@ LI_GAP = 0.2
 DIFF_GAP = 0.4
 EDGE = 0.3
 
-N_SIZE = (0.42, 0.15)
-
-# left to right; each column is (kind, pfet W, pfet L), kind being inverter or pass gate
+# left to right: each column is an inverter or a pass gate, named by its pfet in the
+# schematic's table, whose W and L it takes
 COLUMNS = {
-    "clock": ("inverter", 0.84, 0.35),
-    "master_gate": ("gate", 0.42, 0.35),
-    "master_hold": ("gate", 0.42, 0.7),
-    "master_keep": ("inverter", 0.42, 0.7),
-    "master": ("inverter", 0.42, 0.35),
-    "clock_buffer": ("inverter", 0.84, 0.35),
-    "slave_gate": ("gate", 0.42, 0.35),
-    "slave_hold": ("gate", 0.42, 0.7),
-    "slave_keep": ("inverter", 0.42, 0.7),
-    "slave": ("inverter", 0.42, 0.5),
-    "output": ("inverter", 0.42, 0.35),
+    "clock": ("inverter", "MP1"),
+    "master_gate": ("gate", "MP3"),
+    "master_hold": ("gate", "MP6"),
+    "master_keep": ("inverter", "MP5"),
+    "master": ("inverter", "MP4"),
+    "clock_buffer": ("inverter", "MP2"),
+    "slave_gate": ("gate", "MP7"),
+    "slave_hold": ("gate", "MP10"),
+    "slave_keep": ("inverter", "MP9"),
+    "slave": ("inverter", "MP8"),
+    "output": ("inverter", "MP11"),
 }
+
+SIZES = {name: (w, l) for name, _, _, _, _, w, l in FLOP}
+N_SIZES = {size for name, size in SIZES.items() if name.startswith("MN")}
+if len(N_SIZES) != 1:
+    raise RuntimeError("tdc_flop's columns assume one nfet size")
+(N_SIZE,) = N_SIZES
 
 
 def column_devices(spec):
-    if spec[0] == "inverter":
-        return ("n", *N_SIZE, "top"), ("p", spec[1], spec[2], "bottom")
-    return ("n", *N_SIZE, "bottom"), ("p", spec[1], spec[2], "top")
+    kind, pfet = spec
+    if kind == "inverter":
+        return ("n", *N_SIZE, "top"), ("p", *SIZES[pfet], "bottom")
+    return ("n", *N_SIZE, "bottom"), ("p", *SIZES[pfet], "top")
 
 
 def tdc_flop_devices(wn=None, wp=None, length=None):

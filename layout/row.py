@@ -108,9 +108,9 @@ class Row(Drawing):
         self.box(MET1, left, lower.bottom, right, upper.top)
         return (left + right) / 2
 
-    def drain_bar(self, nfet, pfet, side="right"):
-        """Join the same-side source/drain strips of a column across the channel."""
-        return self.strip_bar(getattr(nfet, side), getattr(pfet, side))
+    def drain_bar(self, nfet, pfet):
+        """Join a column's right-hand source/drain strips across the channel."""
+        return self.strip_bar(nfet.right, pfet.right)
 
 
 def snap_width(width):
