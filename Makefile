@@ -22,11 +22,11 @@ BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin,$(1)),$(BIN_SIZES),$(SIZES))
 LAYOUT_SOURCES := $(wildcard layout/*.py)
 
-.PHONY: views netlists layouts signoff test check clean FORCE
+.PHONY: views netlists layouts rules signoff test check clean FORCE
 
 views: netlists layouts
 
-check: views
+check: views rules
 	signoff run signoff/droop_monitor.toml
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
@@ -37,6 +37,11 @@ signoff: views
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# our own device rules on every netlist built: element devices lvt at L 0.35 um or more, W 0.42 um
+# or more, no m= on our subcircuits
+rules: netlists
+	$(PYTHON) cells/device_rules.py $(CELLS:%=build/netlist/%.spice)
 
 # the size stamp changes only when the element size does, so views rebuild on a new size
 build/sizes: FORCE

@@ -64,6 +64,9 @@ meas tran bin_low_a avg i(vbin) from=24n to=24.9n
 meas tran flop_high_a avg i(vflop) from=14n to=14.9n
 meas tran flop_low_a avg i(vflop) from=24n to=24.9n
 
+* flop supply current over two periods, D changing in each
+meas tran flop_supply_a avg i(vflop) from=10n to=30n
+
 let buffer_rise_ps = buffer_rise_s * 1e12
 let buffer_fall_ps = buffer_fall_s * 1e12
 let tgate_rise_ps = tgate_rise_s * 1e12
@@ -79,6 +82,7 @@ let tgate_leak_na = -(tgate_high_a + tgate_low_a) / 6 * 1e9
 let latch_leak_na = -(latch_high_a + latch_low_a) / 6 * 1e9
 let bin_leak_na = -(bin_high_a + bin_low_a) / 6 * 1e9
 let flop_leak_na = -(flop_high_a + flop_low_a) / 2 * 1e9
+let flop_current_ua = -flop_supply_a * 1e6
 echo "buffer_rise_ps = $&buffer_rise_ps"
 echo "buffer_fall_ps = $&buffer_fall_ps"
 echo "tgate_rise_ps = $&tgate_rise_ps"
@@ -94,5 +98,6 @@ echo "tgate_leak_na = $&tgate_leak_na"
 echo "latch_leak_na = $&latch_leak_na"
 echo "bin_leak_na = $&bin_leak_na"
 echo "flop_leak_na = $&flop_leak_na"
+echo "flop_current_ua = $&flop_current_ua"
 .endc
 .end

@@ -1,0 +1,21 @@
+** every device at its limit: element L 0.35 um, W 0.42 um per finger
+.subckt dl_buffer A Y VDD VSS
+XMN1 mid A VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XMP1 mid A VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.84 nf=2 m=1
+XMN2 Y mid VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+XMP2 Y mid VDD VDD sky130_fd_pr__pfet_01v8_lvt
++ L=0.35 W=1 nf=1 m=1
+.ends
+
+.subckt tdc_bin IN CLK OUT Q VDD VSS
+XMN1 OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.35 W=1 nf=1 m=1
+XMP1 OUT IN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=2 nf=1 m=1
+x1 OUT CLK Q VDD VSS tdc_flop
+.ends
+
+** the flop is not an element, so its standard and short devices pass
+.subckt tdc_flop D CLK Q VDD VSS
+XMN1 Q D VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=1
+XMP1 Q D VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=0.42 nf=1 m=1
+.ends
+.end

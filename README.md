@@ -43,9 +43,17 @@ the tests):
     make check
 
 builds every view (`make views`: schematics and netlists with xschem, devices with Magic's
-generator, layouts with the KLayout scripts in `layout/`, all into `build/`), runs
-`signoff run signoff/droop_monitor.toml` whole, runs the tests with pytest, and prints
-`signoff/pending`. `.ci/run` installs what CI needs and calls `make check`.
+generator, layouts with the KLayout scripts in `layout/`, all into `build/`), holds every netlist
+to the project's device rules (`make rules`), runs `signoff run signoff/droop_monitor.toml`
+whole, runs the tests with pytest, and prints `signoff/pending`. `.ci/run` installs what CI
+needs and calls `make check`. The measured time of each step is in `doc/ci_budget.md`.
+
+The device rules (`cells/device_rules.py`) are ours, not signoff's. Every MOSFET must be at
+least 0.42 um wide per finger, the devices drawn directly in a delay-line or bin element
+(subcircuits named `dl_*` and `tdc_bin*`) must be lvt with L of at least 0.35 um, and no
+instance of one of our own subcircuits may carry `m=`. A violation stops the build with the
+netlist, the subcircuit, the instance and the rule, and a netlist that cannot be read in full
+stops it too.
 
 The element sizes are Makefile variables (`ELEMENT_WN`, `ELEMENT_WP`, `ELEMENT_L` for the line
 elements and `BIN_WN`, `BIN_WP`, `BIN_L` for the bin's inverter), for example
