@@ -1,6 +1,168 @@
-==============================================================
-Design review of the change to vsweep, encoder and calibration
-==============================================================
+===========================
+Design reviews of the plan
+===========================
+
+The plan (weydroopsizer architecture) was reviewed before any design work, and again when the
+encoder, calibration and ``vsweep`` rules changed. Each finding below is stated in our words,
+with the case that fails without its fix and the test or run that will show the fix holds. The
+plan carries every fix, and no limit of the specification table was eased by any of them.
+
+A finding counts as covered only when its covering test or run exists and passes in CI. Until
+then it has a ``review:ID`` row on ``signoff/pending``.
+
+First review
+============
+
+Three reviewers who had no part in the plan each looked for one kind of failure: ordinary
+operation (O), limits, errors and mode changes (L), and budgets (B). Findings that several of
+them raised share a row. Figures marked (sim) come from the reviewers' short ngspice runs of
+single devices and small chains, which are not kept in the project; the rest are hand figures
+from the plan's numbers.
+
+None of the nine rows is covered in full yet. Every covering test or run belongs to a block, a
+bench or a step of the tool that is not built, and the last column says which. Three rows (O3,
+B1 and B4) are covered in part by what exists now, and the column says how far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 22 9 20 12 13
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - O1, L1
+     - A reference for the edge's polarity taken from the toggle flop falls on one side of
+       the sampling edge or the other, depending on corner and temperature, because the
+       launch-to-sample time moves with them.
+     - A 40-stage buffer line set to code 2 at 1.0 V takes 10.45 ns from launch to sample at
+       tt 27 C, 9.74 ns at tt -40 C and 14.0 ns at ss 125 C (sim). Neither the toggle nor the
+       toggle delayed by one period serves all three. With the wrong reference every bit is
+       inverted and code 2 reads 45, and the toggle's clock-to-Q can move the flip across the
+       CLK edge during one sweep.
+     - blocks rows 1 and 2
+     - A reference latch samples line tap R together with the bins. The size step checks at
+       every corner, temperature and sweep supply that the measured edge has passed R and the
+       next edge has not, each by a set-up time. Bin 0 was rejected as the reference, because
+       an edge that has not reached the chain would then read as a high code.
+     - Size-step pytest of the tap condition. ``vsweep`` at all nine corner and temperature
+       pairs.
+     - Waits for the size step and for ``vsweep``.
+   * - O2, L3, B3
+     - The launch path (input buffer and toggle) and the sample path (CLK buffer, spine and
+       the sampler) move with VDD as much as the line does, but the tool's k(V) left them out.
+     - A toggle on standard devices has a clock-to-Q of 2.51, 0.65 and 0.29 ns at 1.0, 1.2 and
+       1.5 V, ss -40 C (sim). That adds 9.7 bins between 1.0 and 1.2 V, so the step is
+       6.1 mV/bin where the tool predicts 8.6 (42 % off). One spine stage moves the step of
+       the 1.1 V window by 24 %. The toggle's rise and fall differ by 0.5 ns, so at a steady
+       supply the code alternates by about 2 bins.
+     - blocks rows 2 and 4
+     - The launch path, the sample path and the sampler's aperture offset are lvt cells,
+       characterised as elements with rising and falling edges apart, and they enter k(V).
+       The specification gained the row polarity_split (at most 1 bin).
+     - The prediction and polarity_split rows at every pair.
+     - Waits for the characterisation of launch_path, clk_spine and the aperture, and for
+       ``vsweep``.
+   * - O3, L2, B2
+     - Logic on standard-threshold devices cannot meet the 10 ns period at ss, -40 C, 1.0 V.
+     - FO4 is 1.39 ns there (sim), a flop's clock-to-Q about 2.7 ns and a mux level 2 to
+       5 ns. The encoder then takes 12 to 34 ns against 10, a ring write 7.9 ns against a
+       5 ns half period, and RA to RD 13 to 27 ns.
+     - blocks rows 1, 2 and 5
+     - lvt devices on every timing path (lvt FO4 0.38 ns there, sim), the search split into
+       registered stages, every path closed at ss, -40 C, 1.0 V and hold closed at ff, -40 C,
+       1.5 V. The first fix also registered the XNOR outputs. The later change to pulsed
+       sampling latches (the plan, section Launch, reference and the encoder) drops the
+       per-bin XNOR and compares only the selected bit.
+     - Rows rf_write_read, readback_slow and readback_fast. A timing table in each block's
+       notes.
+     - In part: the device rules in ``make check`` hold every delay-line and bin element on
+       lvt, and the cell bench gives the sampling flop's clock-to-Q at ss, -40 C, 1.0 V
+       (doc/cells.md). Waits for the encoder, logger and register file, their timing tables
+       and their rows.
+   * - O4
+     - The binary search never reads the last bin, so an edge that has left the chain goes
+       unreported.
+     - Six probe levels never reach bin 63, so k = 64 reads 63. At tt -40 C the edge leaves
+       the chain near 1.4 V, and the sweep reports no clipped point and a span of 61.
+     - verification hole in row 2
+     - Bin M-1 reading one gives code M, and codes 0 and M count as clipped. The second
+       review narrowed this to a search that ends at M-1 (R2-9), with underflow first (R2-5).
+     - pytest of sweeps that end at 63, at 64 and 64, and reach 64 at 1.5 V. Row
+       span_unclipped.
+     - Waits for the encoder and ``vsweep``.
+   * - O5, L4
+     - Nothing checked a read of the word being written, or the logger's path from the code
+       to the register file.
+     - LOW going from 16 to 15 (0010000 to 0001111) can read 31 or 0 during the write pulse.
+       HEAD named the word still being written. A logger that wrote every code one slot late
+       passed every row.
+     - verification hole in row 5
+     - The host samples RD on CLK, both write pulses end in time for RD to settle before that
+       edge, and HEAD names the last completed word. The specification gained the rows
+       readback, readbacks_checked, readback_slow and readback_fast on the ``monitor`` bench.
+     - The readback rows. ``rfpattern`` reads of the word being written.
+     - Waits for the register file, the logger and the top level.
+   * - L5
+     - Start-up writes a false extreme into a watermark.
+     - For one launch-to-sample time after RST_N (10.5 to 16 ns) the chain reads uniform, so
+       the first codes are 63 or 0, and HIGH or LOW keeps that value until CLR.
+     - degrades the logger (stretch row droop_tracking)
+     - The logger ignores codes until the first launched edge has been sampled and encoded.
+     - ``monitor`` from reset. pytest of the logger model.
+     - Waits for the logger and the top level.
+   * - B1
+     - Buffer, transmission-gate and latch bins are too slow for the encoder's gap at 64
+       bins.
+     - A buffer bin with a flop input and 3 fF of route takes 454 ps at ss 125 C, 1.0 V
+       (sim), so the gap is 22 bins and code 2 reads 46. Even at tt 27 C it takes 343 ps
+       against the 312 ps limit.
+     - blocks rows 1 and 2
+     - Bins are characterised with their sampler and route, the gap test uses the loaded
+       delay at the slowest corner, and only inverter bins reach M = 64.
+     - Size-step pytest of the gap. ``vsweep`` at ss.
+     - In part: the drawn inverter bin, loaded by its flop and route, has a mean delay of 302
+       to 303 ps at ss, 1.0 V on the cell bench (doc/cells.md), inside 312 ps but not the
+       297 ps that R2-6 asks for. Waits for the characterisation, the size step's gap test
+       and ``vsweep`` at ss.
+   * - B4
+     - The sign-off run as planned cannot end within 60 minutes.
+     - About 336 CPU minutes of benches before extraction (``vsweep`` 121, ``rfpattern``
+       147, supply 46, droop 22), 168 minutes on 2 cores.
+     - blocks CI
+     - Lean benches: starts from .ic, calibration from the tool's setting, patterns exactly
+       as long as their reads, solver options chosen by measurement. R2-3 later replaced
+       "one launch per sweep point" with multi-launch runs at 1.0 and 1.5 V. doc/ci_budget.md
+       tables the measured seconds against a 45-minute target.
+     - doc/ci_budget.md, renewed with every bench. CI wall time.
+     - In part: doc/ci_budget.md holds the measured seconds of every CI step as it is now
+       (a median of 19.2 s for the whole of ``.ci/run``). Waits for the benches, whose seconds are the
+       budget.
+   * - B5
+     - The current budget left out the samplers' activity and the leakage of lvt devices.
+     - Every bin changes once a period. The review's estimate put 66 flops at 136 uA at
+       1.2 V, and that was three times low: the drawn ``tdc_flop`` draws 6.5 uA at ff,
+       125 C, 1.2 V and 100 MHz with D changing every period (``flop_current_ua`` of the cell
+       bench), so 66 flops alone take about 430 uA. The plan's own measurement of the same
+       flop, 6.4 uA, is in its current budget (the plan, section Current budget).
+       pfet_01v8_lvt leaks 0.67 uA per um at ff 125 C (sim), 13 times pfet_01v8, so lvt
+       logic everywhere passes 500 uA.
+     - blocks row 6
+     - lvt only on timing paths, narrow lvt pfets at L 0.5 um or more off those paths,
+       standard bit cells. A per-block tally at ff 125 C, and the tool predicts the current
+       and keeps candidates within 450 uA. The plan has since moved the bins to pulsed
+       sampling latches with a current target per cell (the plan, section Current budget,
+       and the change review C1 to C4).
+     - Row supply_current at ff 125 C. The project's own rows for the current of a bin and
+       of a flop. The tally in the block notes.
+     - Waits for the sampling latch and its current rows, the size step's current prediction
+       and ``monitor``.
+
+Second review: vsweep, encoder and calibration
+==============================================
 
 This round reviews a proposed change to the plan. A second reader raised four cases (older and
 next edges missing from ``vsweep``, underflow, calibration on a cyclic launch phase, and

@@ -72,6 +72,42 @@ lead us to expect. The transmission-gate element's fall is slower than its rise 
 held-on nfet passes the falling edge with the gate at VDD while the pfet's drive falls with the
 node's voltage.
 
+### Extracted against schematic delay
+
+The buffer's 267 ps at tt, 27 C, 1.2 V is the extracted cell. The same bench on the schematics,
+
+    signoff sim signoff/droop_monitor.toml cells --corner tt --at temp=27 --at vdd=1.2 --schematic
+
+gives 177.0/176.7 ps rise/fall, the figure of the plan's section "Sensing principle", so
+extraction makes the buffer 51 % slower. Two things are added. The first is the wiring, which
+`signoff extract signoff/droop_monitor.toml dl_buffer` writes to build/extracted/dl_buffer.spice:
+4.58 fF in all (`dl_buffer.wiring_fF` in report.json), of which 2.19 fF lies between VDD and VSS
+and never switches. The second is the drain diffusion. The xschem netlists give no ad, as, pd or
+ps, and the kit's device subcircuits default them to 0, so a schematic run has no drain-area
+capacitance at all, while the extracted devices carry ad/pd of 0.12 um2/1.42 um (nfet) and
+0.29 um2/2.58 um (pfet).
+
+The measured delay runs from the buffer's input to its output, so it holds the first inverter
+driving the inner net (mid) and the second driving the output net, which is this buffer's Y and
+the next buffer's A. By hand, per stage at tt:
+
+| item | mid | output net |
+|---|---|---|
+| next gate, Cox W L (8.3 fF/um2 nfet, 8.2 fF/um2 pfet, Wn/Wp 0.42/1.0, L 0.35) | 4.1 fF | 4.1 fF |
+| gate overlap and gate-edge junction, in the schematic too | 0.8 fF | 0.8 fF |
+| schematic load | 4.9 fF | 4.9 fF |
+| wiring, extracted | 1.39 fF | 0.66 + 0.69 fF |
+| coupling to a net that swings the other way, counted a second time | 0.17 + 0.18 fF | 0.18 + 0.17 fF |
+| drain junction from ad/pd, the kit's tt zero-bias values at 0.8 over the swing | 0.52 fF | 0.52 fF |
+| extracted load | 7.2 fF | 7.1 fF |
+
+With the same drive, each stage's delay grows with its load, by 7.2/4.9 and 7.1/4.9, about
+1.46, which takes 177 ps to about 258 ps against the 267 ps simulated (3 % low). About three
+quarters of the added load is wiring and one quarter is drain diffusion. Twice the added load
+would give about 340 ps and half of it about 217 ps, so the hand figure tells a factor of 2 from
+the simulated one. This gap between schematic and extracted delay is the reason every figure of
+the tool comes from extracted cells.
+
 ### The bin
 
 The bin's inverter drives the next bin's inverter, the D input of its own flop with the master
@@ -109,6 +145,27 @@ inverter, the slave gate and the output inverter at 0.84 um and the slave invert
 On the cell bench it gave 1479/1430 ps clock-to-Q at ss, -40 C, 1.0 V but 2.23 uA of leakage at
 ff, 125 C, so those pfets are back at 0.42 um (and L 0.5 um in the slave inverter). 2.2 ns still
 leaves most of a period to the XNOR register.
+
+With CLK at 100 MHz and D changing every period, the extracted flop draws 6.47 uA at ff, 125 C,
+1.2 V and 4.56 uA at tt, 27 C, 1.2 V (`flop_current_ua` of the cell bench, the mean supply
+current from 10 to 30 ns, two periods). At tt the leakage is 8 nA, so C V f by hand should give
+nearly all of it. Each period clkb and clkp rise once, and the other nodes once every two
+periods. Node m is charged through the master's gate from D, which the bench drives, so it draws
+nothing from the flop's supply. Loads are the extracted wiring, Cox W L of the gates each node
+drives, and the drain junctions from ad/pd as for the buffer above.
+
+| node | wiring | gates or load | drains | total | rises a period |
+|---|---|---|---|---|---|
+| clkb | 5.3 fF | 7.6 fF | 0.5 fF | 13.3 fF | 1 |
+| clkp | 4.7 fF | 4.6 fF | 0.5 fF | 9.8 fF | 1 |
+| mb, mf, s, sb, sf | 10.6 fF | 9.8 fF | 3.0 fF | 23.3 fF | 1/2 |
+| Q | 0.7 fF | 2.0 fF (the bench's load) | 0.3 fF | 3.0 fF | 1/2 |
+
+That is 23.1 fF + 26.3 fF / 2 = 36.3 fF a period, and 36.3 fF x 1.2 V x 100 MHz = 4.35 uA, 5 %
+under the simulated 4.56 uA. The hand count leaves out the current that flows through both
+devices of a gate while its input swings, which the simulation holds. The clock nets take about
+two thirds of the switching, and the plan's current budget (section "Current budget") answers
+that with pulsed latches on one shared pulse.
 
 The flop's leakage, 1.70 uA at ff, 125 C, 1.2 V, is the largest item in the sensor. With 65 flops
 and 64 bin inverters the TDC alone leaks about 150 uA, against the plan's first tally of 50 uA for
