@@ -2,6 +2,7 @@
 """Device rules over the netlists that make views writes."""
 
 import argparse
+import collections
 import fnmatch
 import re
 import sys
@@ -21,12 +22,7 @@ class NetlistError(Exception):
     pass
 
 
-class Instance:
-    def __init__(self, name, model, params, line):
-        self.name = name
-        self.model = model
-        self.params = params
-        self.line = line
+Instance = collections.namedtuple("Instance", "name model params line")
 
 
 def logical_lines(text):

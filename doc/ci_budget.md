@@ -8,8 +8,8 @@ block, with the seconds measured on the extracted netlists.
 ## Measured steps
 
 Measured on commit b387281 on this machine (8 cores as `nproc` reports them, AMD EPYC, 23 GiB),
-each time in a fresh clone with a copy of the shared folder beside it, an empty HOME and a bare
-environment (`env -i PATH=/usr/local/bin:/usr/bin:/bin PDK_ROOT=$PDK_ROOT HOME=$(mktemp -d)`).
+each time in a fresh clone with a copy of the shared folder beside it, under `env -i` with only
+PATH (the system's folders), PDK_ROOT and an empty HOME set.
 The steps were timed one by one with `/usr/bin/time -f %e`, in the order CI runs them, in three
 clones, and the whole of `.ci/run` in three others. The table gives the median and the range.
 
