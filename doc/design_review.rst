@@ -2,10 +2,12 @@
 Design reviews of the plan
 ===========================
 
-The plan (weydroopsizer architecture) was reviewed before any design work, and again when the
-encoder, calibration and ``vsweep`` rules changed. Each finding below is stated in our words,
-with the case that fails without its fix and the test or run that will show the fix holds. The
-plan carries every fix, and no limit of the specification table was eased by any of them.
+The plan (weydroopsizer architecture) was reviewed before any design work, again when the
+encoder, calibration and ``vsweep`` rules changed, and a third time when sampling moved to pulsed
+latches. This document holds the first two rounds. The third (C1 to C4) comes in with the
+sampling latch and the bench that covers it. Each finding below is stated in our words, with the
+case that fails without its fix and the test or run that will show the fix holds. The plan
+carries every fix, and no limit of the specification table was eased by any of them.
 
 A finding counts as covered only when its covering test or run exists and passes in CI. Until
 then it has a ``review:ID`` row on ``signoff/pending``.
