@@ -12,11 +12,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 ELEMENT_WN ?= 0.42
 ELEMENT_WP ?= 1.0
 ELEMENT_L ?= 0.35
-BIN_WN ?= 1.0
-BIN_WP ?= 2.0
+BIN_WN ?= 0.5
+BIN_WP ?= 1.0
 BIN_L ?= 0.35
 
-CELLS := dl_buffer dl_latch dl_tgate tdc_flop tdc_bin
+CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_pulse tdc_clock dff
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin,$(1)),$(BIN_SIZES),$(SIZES))

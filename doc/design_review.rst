@@ -4,9 +4,8 @@ Design reviews of the plan
 
 The plan (weydroopsizer architecture) was reviewed before any design work, again when the
 encoder, calibration and ``vsweep`` rules changed, and a third time when sampling moved to pulsed
-latches. This document holds the first two rounds. The third (C1 to C4) comes in with the
-sampling latch and the bench that covers it. Each finding below is stated in our words, with the
-case that fails without its fix and the test or run that will show the fix holds. The plan
+latches. This document holds all three rounds. Each finding below is stated in our words, with
+the case that fails without its fix and the test or run that shows the fix holds. The plan
 carries every fix, and no limit of the specification table was eased by any of them.
 
 A finding counts as covered only when its covering test or run exists and passes in CI. Until
@@ -126,10 +125,10 @@ B1 and B4) are covered in part by what exists now, and the column says how far.
      - Bins are characterised with their sampler and route, the gap test uses the loaded
        delay at the slowest corner, and only inverter bins reach M = 64.
      - Size-step pytest of the gap. ``vsweep`` at ss.
-     - In part: the drawn inverter bin, loaded by its flop and route, has a mean delay of 302
-       to 303 ps at ss, 1.0 V on the cell bench (doc/cells.md), inside 312 ps but not the
-       297 ps that R2-6 asks for. Waits for the characterisation, the size step's gap test
-       and ``vsweep`` at ss.
+     - In part: the drawn bin on its sampling latch, with the inverter at 0.5/1.0 um, has a
+       mean loaded delay of 374 ps at ss -40 C and 367 ps at ss 125 C, 1.0 V, and at
+       1.0/2.0 um 261 and 266 ps (``cell_current`` bench, doc/cells.md). Waits for the
+       characterisation, the size step's gap test and ``vsweep`` at ss.
    * - B4
      - The sign-off run as planned cannot end within 60 minutes.
      - About 336 CPU minutes of benches before extraction (``vsweep`` 121, ``rfpattern``
@@ -160,8 +159,9 @@ B1 and B4) are covered in part by what exists now, and the column says how far.
        and the change review C1 to C4).
      - Row supply_current at ff 125 C. The project's own rows for the current of a bin and
        of a flop. The tally in the block notes.
-     - Waits for the sampling latch and its current rows, the size step's current prediction
-       and ``monitor``.
+     - In part: the project's rows bin_current and dff_current pass at every corner and
+       temperature on extracted cells (at most 3.40 and 3.25 uA, both at ff 125 C). Waits for
+       the size step's current prediction and ``monitor``.
 
 Second review: vsweep, encoder and calibration
 ==============================================
@@ -342,3 +342,86 @@ CI figures are hand figures at the plan's rate until the CI budget table holds m
 seconds. The absolute bin delay depends on the drawn flop input and route (ours was 350 ps
 where the plan expects about 300 ps), and the cases above move with it, so each must be run
 again on the extracted bin once it exists.
+
+Third review: sampling latches and the current budget
+=====================================================
+
+The first drawn bin drew 9.3 uA at ff 125 C, 1.2 V and 100 MHz, so 64 of them would pass row 6
+alone, and the plan moved the bins to pulsed sampling latches with a current target for every
+cell. One reader who had no part in the change got the specification table, the plan and the
+change, and worked cases by hand and with short schematic ngspice runs of lvt devices near their
+minimum size (marked sim, not kept in the project). The plan carries every fix. The rows below
+name the runs that cover each finding now, all on extracted cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 22 9 20 12 13
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - C1
+     - The encoder's first stage cannot settle while a latch driven by a half-period clock
+       holds.
+     - At ss -40 C, 1.0 V a latch's D to Q is 1.09 ns, an XNOR 1.0 ns, and each search level
+       1.2 ns of select buffer and 1.0 ns of mux (sim). Three levels take 8.7 ns and two 6.5 ns,
+       against 5 ns, and a second stage from a flop needs 7.6 ns of a 5 ns low phase.
+     - wrong codes near 1.0 V at ss -40 C (rows 1, 2, readback_slow)
+     - Latches open for a short pulse and hold for the rest of the period, later stages get a
+       full period, and the extracted timing table decides the split.
+     - The latch and dff timing table (``latch_timing`` bench, doc/cells.md). The encoder's
+       timing table and ``vsweep`` at ss -40 C, 1.0 V.
+     - In part: at ss -40 C, 1.0 V the drawn latch has 1.05 ns D to Q and samples 0.89 ns
+       before a 1.97 ns pulse closes, so the first stage has about 8 ns. Waits for the encoder
+       and its timing table.
+   * - C2
+     - The budget left out activity that transparent latches bring, and its lines did not add
+       up.
+     - A latch output flips whenever the edge passes, so 64 XNORs pulse every period (31 uA)
+       and the reference drives 190 fF twice (23 uA). Bin routes to the search take about
+       50 uA, and the table's lines summed to 449 uA, not 444. About 600 uA in all.
+     - blocks row 6; the size step's gate would refuse every candidate
+     - No XNOR per bin (compare after selection), search trees along the chain, pfets at L 0.5
+       um or more off timing paths, and the table restated per M: 489 uA at M = 64, 418 uA at
+       M = 48.
+     - The project's rows bin_current and dff_current. The size step's current prediction.
+       ``monitor`` idd_ua.
+     - In part: bin_current (at most 3.40 uA) and dff_current (at most 3.25 uA) pass at every
+       corner and temperature. The drawn bin, 48 of them 163 uA at ff 125 C, fits the M = 48
+       line. Waits for the size step and ``monitor``.
+   * - C3
+     - The per-cell targets rested on a schematic.
+     - The 2.9 uA schematic bin is 2.05 uA of switching and 0.86 uA of leakage. Extraction
+       added about 60 % to the first bin, so about 4.1 uA drawn. A transmission-gate flop has
+       about 12 fF on its clock nets (1.4 uA), and the drawn flop leaks 1.70 uA.
+     - row 6 and the tool's inputs
+     - The targets are the project's own rows on extracted cells, 3.5 uA a bin and a flop,
+       registers are pulsed latches where timing allows, and the budget names the 4.1 uA
+       estimate. M near 48 is expected.
+     - Rows bin_current and dff_current on extracted netlists at every corner and temperature.
+     - Covered: both rows pass in CI. The bin at 1.0/2.0 um, which 64 bins need, draws
+       4.02 uA and would miss (doc/cells.md).
+   * - C4
+     - A pass-gate latch input changes the bin's delay with the latch's state.
+     - Open against closed: 157 against 124 ps at tt 27 C, 1.2 V and 276 against 227 ps at ss
+       -40 C, 1.0 V (sim). Where the edge enters the chain before the latch opens, k(V) bends:
+       a 10 mV/bin design reads 2.3 bins high at 1.5 V and clips at a top code of 61.
+     - rows 2 and 4
+     - The sampler's input is a transistor gate, so the bin's load is the same in both states.
+     - Row bin_open_closed, within 2 % at 1.0 V.
+     - Covered: at most 1.50 % (ff 27 C) over all nine corner and temperature pairs.
+
+Held by the reader: the falling-edge register's hold against the reopened latch at ff -40 C,
+1.5 V (the latch reaches it 110 to 150 ps after CLK falls, and a flop kept its value with 120 ps
+of register clock lag, sim). The encoder has since moved to registers clocked before the next
+pulse, so this case comes back with the encoder's timing table.
+
+The drawn cells differ from the change in two ways, both inside it. The pulse is 1.97 ns at ss
+-40 C, 1.0 V rather than about 1.5 ns, because the project's latch error check asks for a D that
+changes halfway through the pulse to be captured, and a pulse made with 0.6 um inverters missed
+that once at ss 125 C. The spine's trunk carries the pulse's complement alone (PULSE_N), and each
+stage makes P and PB from it, P first.

@@ -15,8 +15,11 @@ CELLS = {
     "dl_buffer": "elements",
     "dl_latch": "elements",
     "dl_tgate": "elements",
-    "tdc_flop": "flop",
-    "tdc_bin": "flop",
+    "tdc_latch": "latch",
+    "tdc_bin": "latch",
+    "tdc_pulse": "spine",
+    "tdc_clock": "spine",
+    "dff": "flop",
 }
 
 

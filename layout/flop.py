@@ -1,72 +1,86 @@
-"""The TDC's sampling flop and its bin."""
+"""The low-energy rising-edge D flop."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
 
-from kit import LI1, MCON, MET1  # noqa: E402
-from schematics import FLOP  # noqa: E402
-from row import ROW_HEIGHT, Row, gate_input, inverter_column, snap_width  # noqa: E402
+from kit import DIFF, LI1, MCON, MET1, POLY  # noqa: E402
+from row import ROW_HEIGHT, Row, snap_width  # noqa: E402
+from schematics import DFF  # noqa: E402
 
-# met1 tracks: one in the VSS band, three in the VDD band, six in the channel
-VSS_TRACK = 0.825
-CLKB_TRACK = 5.2
-CLKP_TRACK = 5.7
-CLK_TRACK = 6.28
-IO_TRACK = 2.885
-CHANNEL = (2.515, 2.145, 3.255, 1.775, 3.625)
 TRACK_HALF = 0.115
 PAD_HALF = 0.145
-
-# the li1 run from a clock drop into its inverter's gate strap
-DROP_Y = 2.7
-# the li1 jog of a pass gate's spine, just under the pfet's source/drain strips
-JOG_Y = 3.81
-
+LI_HALF = 0.085
+M1_HALF = 0.07
+M1_SPACE = 0.14
 LI_SPACE = 0.17
-LI_GAP = 0.2
-DIFF_GAP = 0.4
-EDGE = 0.3
+DIFF_SPACE = 0.27
+GRID = 0.005
 
-# left to right: each column is an inverter or a pass gate, named by its pfet in the
-# schematic's table, whose W and L it takes
-COLUMNS = {
-    "clock": ("inverter", "MP1"),
-    "master_gate": ("gate", "MP3"),
-    "master_hold": ("gate", "MP6"),
-    "master_keep": ("inverter", "MP5"),
-    "master": ("inverter", "MP4"),
-    "clock_buffer": ("inverter", "MP2"),
-    "slave_gate": ("gate", "MP7"),
-    "slave_hold": ("gate", "MP10"),
-    "slave_keep": ("inverter", "MP9"),
-    "slave": ("inverter", "MP8"),
-    "output": ("inverter", "MP11"),
+# The nfets sit as high as their implant allows (its edge lands on the row's n-select edge at
+# 3.0 um). The channel holds one li1 lane, for clkb, between the nfet and pfet gate pads, so
+# the pfets sit just high enough for their bottom pads to clear it by one li1 space.
+N_DIFF_Y = 2.455
+P_DIFF_Y = 4.15
+
+# Edge clearances are half a spacing rule, for abutment. Pfets keep 0.18 um instead, which holds
+# their generated n-well inside the cell.
+N_EDGE = 0.135
+P_EDGE = 0.18
+MET_EDGE = 0.07
+
+# Neighbouring nfets keep their facing strips one mcon space apart, joined by a diffusion fill.
+# A strip shared at L 0.15 um would bring a gate pad within 0.2 um of the next gate, under the
+# 0.21 um poly spacing.
+N_STRIP_STEP = 0.36
+
+# MP5 sits this far right of MN5, so that the pfet chain's gates overlap all four nfet gates
+# they are bridged to in poly
+P_OFFSET = 0.09
+
+# poly on field keeps this far from diffusion (0.075 um rule)
+POLY_FIELD = 0.08
+POLY_WIDTH = 0.15
+N_PAD_POLY_HALF = 0.165
+
+# Chains from left to right. The clock inverters share their supply strips, and MP9 stands one
+# mcon space right of MP7 on a diffusion fill, to line up with MN9 and MN8.
+N_CLOCK = ("MN1", "MN2")
+P_CLOCK = ("MP1", "MP2")
+N_DATA = ("MN3", "MN6", "MN5", "MN4", "MN7", "MN10", "MN9", "MN8")
+P_DATA = ("MP3", "MP5", "MP4", "MP7", "MP9", "MP8")
+
+# Gate pad sides. clkb, the clkb strap and one end of every poly bridge meet their pads in the
+# channel. CLK and clkp meet theirs in the rail bands, and the far end of each bridge turns its
+# pad away from the channel.
+SIDES = {
+    "MN1": "bottom", "MN2": "top", "MN3": "top", "MN6": "bottom", "MN5": "bottom",
+    "MN4": "top", "MN7": "bottom", "MN10": "top", "MN9": "top", "MN8": "bottom",
+    "MP1": "top", "MP2": "bottom", "MP3": "top", "MP5": "bottom", "MP4": "top",
+    "MP7": "bottom", "MP9": "top", "MP8": "bottom",
 }
 
-SIZES = {name: (w, l) for name, _, _, _, _, w, l in FLOP}
-N_SIZES = {size for name, size in SIZES.items() if name.startswith("MN")}
-if len(N_SIZES) != 1:
-    raise RuntimeError("tdc_flop's columns assume one nfet size")
-(N_SIZE,) = N_SIZES
+SIZES = {name: (w, l) for name, _, _, _, _, w, l in DFF}
 
 
-def column_devices(spec):
-    kind, pfet = spec
-    if kind == "inverter":
-        return ("n", *N_SIZE, "top"), ("p", *SIZES[pfet], "bottom")
-    return ("n", *N_SIZE, "bottom"), ("p", *SIZES[pfet], "top")
+def device(name):
+    return (name[1].lower(), *SIZES[name], SIDES[name])
 
 
-def tdc_flop_devices(wn=None, wp=None, length=None):
+def dff_devices(wn=None, wp=None, length=None):
     devices = []
-    for spec in COLUMNS.values():
-        for device in column_devices(spec):
-            if device not in devices:
-                devices.append(device)
+    for name in N_CLOCK + N_DATA + P_CLOCK + P_DATA:
+        if device(name) not in devices:
+            devices.append(device(name))
     return devices
 
+
+def on_grid(value):
+    return round(value / GRID) * GRID
+
+
+# wiring
 
 def contact(cell, x, y):
     """An mcon with a met1 pad 0.29 um wide and 0.23 um tall, to sit on a horizontal track."""
@@ -85,239 +99,193 @@ def riser(cell, x, y1, y2):
     cell.box(LI1, x - 0.085, min(y1, y2), x + 0.085, max(y1, y2))
 
 
-class Column:
-    """One column of the flop: an nfet under a pfet, drawn around centre x."""
-
-    def __init__(self, cell, spec, drop=False, strap=False):
-        self.cell = cell
-        self.kind = spec[0]
-        self.drop = drop
-        self.strap = strap
-        self.devices = column_devices(spec)
-        n, p = (cell.generated(*d) for d in self.devices)
-        relative = [self._shift(n), self._shift(p)]
-        (n_diff, n_left, n_right, n_gate), (p_diff, p_left, p_right, p_gate) = relative
-        self.diff_left = min(n_diff.left, p_diff.left)
-        self.diff_right = max(n_diff.right, p_diff.right)
-        self.li_left = min(n_left.left, p_left.left)
-        if self.kind == "inverter":
-            self.spine_left = max(n_gate.right, p_gate.right) + LI_SPACE
-            self.li_right = self.spine_left + 0.17
-        else:
-            self.li_right = max(n_right.right, p_right.right)
-        if drop:
-            self.li_left -= 2 * LI_SPACE
-        if strap:
-            self.li_right += 2 * LI_SPACE
-
-    @staticmethod
-    def _shift(device):
-        centre = device.diff.cx
-        return [r.moved(-centre, 0) for r in (device.diff, device.left, device.right, device.gate)]
-
-    def place(self, li_right, diff_right):
-        """Place the column as far left as li1 and diffusion spacing allow."""
-        return max(li_right + LI_GAP - self.li_left, diff_right + DIFF_GAP - self.diff_left)
-
-    def draw(self, x):
-        cell = self.cell
-        n_device, p_device = self.devices
-        n_width = cell.device_width(*n_device)
-        p_width = cell.device_width(*p_device)
-        self.n = n = cell.fet(*n_device, x - n_width / 2)
-        self.p = p = cell.fet(*p_device, x - p_width / 2)
-        self.x = x
-        if self.kind == "inverter":
-            self._inverter()
-        else:
-            self._gate()
-
-    def _inverter(self):
-        cell, n, p = self.cell, self.n, self.p
-        cell.to_rail(n.left, 0.0)
-        cell.to_rail(p.left, ROW_HEIGHT)
-        self.gate = cell.gate_strap(n, p)
-
-        # drain spine on li1, right of both gate pads
-        left = self.x + self.spine_left
-        right = left + 0.17
-        self.drain = (left + right) / 2
-        cell.box(LI1, n.right.left, n.right.top - 0.17, right, n.right.top)
-        cell.box(LI1, left, n.right.top - 0.17, right, p.right.bottom + 0.17)
-        cell.box(LI1, min(left, p.right.left), p.right.bottom, right, p.right.bottom + 0.17)
-
-        if self.drop:
-            self.drop_x = min(n.left.left, p.left.left) - LI_SPACE - 0.085
-            cell.box(LI1, self.drop_x - 0.085, DROP_Y - 0.085, self.gate + 0.085, DROP_Y + 0.085)
-
-    def _gate(self):
-        cell, n, p = self.cell, self.n, self.p
-        self.spines = []
-        for side in ("left", "right"):
-            a = getattr(n, side)
-            b = getattr(p, side)
-            cell.box(LI1, a.left, a.top - 0.01, a.right, JOG_Y + 0.17)
-            cell.box(LI1, min(a.left, b.left), JOG_Y, max(a.right, b.right), b.bottom + 0.05)
-            self.spines.append(a.cx)
-        self.gate = n.gate.cx
-        if self.strap:
-            self.strap_x = max(n.right.right, p.right.right) + LI_SPACE + 0.085
-            cell.box(LI1, n.gate.left, n.gate.bottom, self.strap_x + 0.085, n.gate.top)
-            riser(cell, self.strap_x, n.gate.bottom, CLKB_TRACK + 0.085)
-            contact(cell, self.strap_x, CLKB_TRACK)
-
-    # connections to the band tracks
-
-    def n_gate_contact(self):
-        contact(self.cell, self.n.gate.cx, VSS_TRACK)
-
-    def p_gate_contact(self, y):
-        gate = self.p.gate
-        riser(self.cell, gate.cx, gate.bottom, y + 0.085)
-        contact(self.cell, gate.cx, y)
-
-    def drain_down(self):
-        strip = self.n.right
-        self.cell.box(LI1, strip.left, VSS_TRACK - 0.085, strip.right, strip.bottom + 0.01)
-        contact(self.cell, strip.cx, VSS_TRACK)
-        return strip.cx
-
-    def drain_up(self, y):
-        strip = self.p.right
-        self.cell.box(LI1, strip.left, strip.top - 0.01, strip.right, y + 0.085)
-        contact(self.cell, strip.cx, y)
-        return strip.cx
-
-    def drop_from(self, y):
-        riser(self.cell, self.drop_x, DROP_Y - 0.085, y + 0.085)
-        contact(self.cell, self.drop_x, y)
+def path(cell, layer, half, points):
+    """A wire through Manhattan corners, each leg widened by `half` on every side."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        cell.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
-def route_channel(cell, nets):
-    """Give every net a channel track of its own span; nets are name: (xs, extra right reach)."""
-    taken = {y: [] for y in CHANNEL}
-    chosen = {}
-    for name, (xs, reach) in sorted(nets.items(), key=lambda item: min(item[1][0])):
-        left = min(xs) - PAD_HALF
-        right = max(xs) + PAD_HALF + reach
-        for y in CHANNEL:
-            if all(right + 0.14 <= a or left >= b + 0.14 for a, b in taken[y]):
-                break
-        else:
-            raise RuntimeError(f"tdc_flop: no channel track left for {name}")
-        taken[y].append((left, right))
-        chosen[name] = y
-        cell.box(MET1, left, y - TRACK_HALF, right, y + TRACK_HALF)
-        for x in xs:
-            contact(cell, x, y)
-    return chosen
+def m1_path(cell, *points):
+    path(cell, MET1, M1_HALF, points)
 
 
-def draw_flop(cell, li_right, diff_right):
-    """Draw the flop into a row cell right of the given extents; returns its pins and extents."""
-    columns = {}
-    for name, spec in COLUMNS.items():
-        column = Column(cell, spec, drop=name in ("clock", "clock_buffer"), strap=name == "slave_hold")
-        x = column.place(li_right, diff_right)
-        column.draw(x)
-        li_right = x + column.li_right
-        diff_right = x + column.diff_right
-        columns[name] = column
-
-    clock = columns["clock"]
-    buffer = columns["clock_buffer"]
-    master_gate = columns["master_gate"]
-    master_hold = columns["master_hold"]
-    slave_gate = columns["slave_gate"]
-    slave_hold = columns["slave_hold"]
-
-    # clock inputs drop from the VDD band into the inverters' gate straps
-    clock.drop_from(CLK_TRACK)
-    buffer.drop_from(CLKB_TRACK)
-
-    # VSS band: clkb to the master gate, clkp to the hold and slave gates
-    start = clock.drain_down()
-    master_gate.n_gate_contact()
-    track(cell, start, master_gate.gate, VSS_TRACK)
-    buffer.drain_down()
-    for column in (master_hold, slave_gate):
-        column.n_gate_contact()
-    track(cell, master_hold.gate, slave_gate.gate, VSS_TRACK)
-
-    # VDD band: clkb and clkp to every pfet pass gate; the slave hold nfet takes clkb by its strap
-    clkb_start = clock.drain_up(CLKB_TRACK)
-    buffer.drain_up(CLKP_TRACK)
-    for column, y in ((master_gate, CLKP_TRACK), (master_hold, CLKB_TRACK),
-                      (slave_gate, CLKB_TRACK), (slave_hold, CLKP_TRACK)):
-        column.p_gate_contact(y)
-    track(cell, clkb_start, slave_hold.strap_x, CLKB_TRACK)
-    track(cell, master_gate.p.gate.cx, slave_hold.p.gate.cx, CLKP_TRACK)
-
-    # channel
-    output = columns["output"]
-    q_reach = 0.35
-    nets = {
-        "m": ([master_gate.spines[1], master_hold.spines[0], columns["master"].gate], 0),
-        "mf": ([master_hold.spines[1], columns["master_keep"].drain], 0),
-        "mb": ([columns["master_keep"].gate, columns["master"].drain, slave_gate.spines[0]], 0),
-        "s": ([slave_gate.spines[1], slave_hold.spines[0], columns["slave"].gate, output.gate], 0),
-        "sf": ([slave_hold.spines[1], columns["slave_keep"].drain], 0),
-        "sb": ([columns["slave_keep"].gate, columns["slave"].drain], 0),
-        "Q": ([output.drain], q_reach),
-    }
-    tracks = route_channel(cell, nets)
-
-    d_x = master_gate.spines[0]
-    contact(cell, d_x, IO_TRACK)
-    q_x = output.drain + q_reach / 2
-    right = max(li_right, diff_right, output.drain + PAD_HALF + q_reach)
-    return {"D": d_x, "Q": (q_x, tracks["Q"]), "right": right, "clock": clock.drop_x}
+def bar(cell, lower, upper, x):
+    """Join an nfet strip and the pfet strip above it with a met1 bar centred on x."""
+    cell.box(MET1, x - M1_HALF, lower.diff.bottom, x + M1_HALF, upper.diff.top)
 
 
-def finish(cell, right):
-    width = snap_width(right + EDGE)
+def flush_left(strip):
+    """The x of a met1 wire flush with the left edge of a strip's met1 pad."""
+    return strip.left - 0.03 + M1_HALF
+
+
+def flush_right(strip):
+    return strip.right + 0.03 - M1_HALF
+
+
+def bridge(cell, nfet, pfet, n_name, p_name):
+    """Join an nfet's gate to the pfet gate above it in poly across the channel."""
+    n_half = N_PAD_POLY_HALF if SIDES[n_name] == "top" else SIZES[n_name][1] / 2
+    p_half = max(N_PAD_POLY_HALF, SIZES[p_name][1] / 2)
+    left = max(nfet.gate.cx - n_half, pfet.gate.cx - p_half)
+    right = min(nfet.gate.cx + n_half, pfet.gate.cx + p_half)
+    if right - left < POLY_WIDTH - 1e-9:
+        raise RuntimeError(f"dff: {n_name} and {p_name} overlap too little for a bridge")
+    x = on_grid(min(max(nfet.gate.cx, left + POLY_WIDTH / 2), right - POLY_WIDTH / 2))
+    half = POLY_WIDTH / 2
+    cell.box(POLY, x - half, nfet.diff.top + POLY_FIELD, x + half, pfet.diff.bottom - POLY_FIELD)
+
+
+def strap(cell, nfet, pfet):
+    """Join an nfet's top gate pad and a pfet's bottom gate pad on li1; returns the strap's x."""
+    x = on_grid((nfet.gate.cx + pfet.gate.cx) / 2)
+    cell.box(LI1, x - LI_HALF, nfet.gate.bottom, x + LI_HALF, pfet.gate.top)
+    return x
+
+
+def merge(cell, left, right):
+    """Fill the diffusion between two devices an mcon space apart, and merge their strips' met1 pads."""
+    cell.box(DIFF, left.diff.right - 0.05, left.diff.bottom, right.diff.left + 0.05, left.diff.top)
+    cell.box(MET1, left.right.left - 0.03, left.diff.bottom, right.left.right + 0.03, left.diff.top)
+
+
+# placement
+
+def place_gate(cell, name, x, y):
+    """Place a device with its gate centred on x and its diffusion's bottom edge at y."""
+    model = cell.generated(*device(name))
+    return cell.place(model, on_grid(x - model.gate.cx + model.diff.left), y)
+
+
+def place_strip(cell, name, x, y):
+    """Place a device with its left strip centred on x."""
+    model = cell.generated(*device(name))
+    return place_gate(cell, name, x + model.gate.cx - model.left.cx, y)
+
+
+def dff(wn=None, wp=None, length=None):
+    cell = Row("dff", dff_devices())
+
+    # Clock inverters. MN1 stands under MP1's clkb strip, so that clkb rises straight between them.
+    p, n = {}, {}
+    p["MP1"] = cell.place(cell.generated(*device("MP1")), P_EDGE, P_DIFF_Y)
+    p["MP2"] = place_strip(cell, "MP2", p["MP1"].right.cx, P_DIFF_Y)
+    n["MN1"] = place_strip(cell, "MN1", p["MP1"].left.cx, N_DIFF_Y)
+    n["MN2"] = place_strip(cell, "MN2", n["MN1"].right.cx + N_STRIP_STEP, N_DIFF_Y)
+    merge(cell, n["MN1"], n["MN2"])
+
+    # nfet data chain, leaving room for clkp to rise from the VSS band between MN2 and MN3
+    x = p["MP2"].right.cx + M1_HALF + M1_SPACE + TRACK_HALF
+    for name in N_DATA:
+        n[name] = place_strip(cell, name, x, N_DIFF_Y)
+        x = n[name].right.cx + N_STRIP_STEP
+    for a, b in zip(N_DATA, N_DATA[1:]):
+        merge(cell, n[a], n[b])
+    if n["MN3"].diff.left - n["MN2"].diff.right < DIFF_SPACE - 1e-9:
+        raise RuntimeError("dff: the data chain crowds the clock inverters")
+
+    # pfet data chain, strips shared but for the fill on s
+    p["MP5"] = place_gate(cell, "MP5", n["MN5"].gate.cx + P_OFFSET, P_DIFF_Y)
+    model = cell.generated(*device("MP3"))
+    p["MP3"] = place_gate(cell, "MP3", p["MP5"].left.cx - (model.right.cx - model.gate.cx), P_DIFF_Y)
+    p["MP4"] = place_strip(cell, "MP4", p["MP5"].right.cx, P_DIFF_Y)
+    p["MP7"] = place_strip(cell, "MP7", p["MP4"].right.cx, P_DIFF_Y)
+    p["MP9"] = place_strip(cell, "MP9", p["MP7"].right.cx + N_STRIP_STEP, P_DIFF_Y)
+    p["MP8"] = place_strip(cell, "MP8", p["MP9"].right.cx, P_DIFF_Y)
+    merge(cell, p["MP7"], p["MP9"])
+    if p["MP3"].diff.left - p["MP2"].diff.right < DIFF_SPACE - 1e-9:
+        raise RuntimeError("dff: the pfet data chain crowds the clock inverters")
+
+    # Channel levels, bottom to top: nfet pads, the clkb lane, pfet pads. m and Q run on met1
+    # one space above the nfet strips, and mb, s and the D jog one space below the pfet strips,
+    # as far from the lane as they can get. The rail bands carry clkp on met1 at their pad levels.
+    n_level = n["MN3"].gate.cy
+    p_level = p["MP2"].gate.cy
+    n_run = n["MN3"].diff.top + M1_SPACE + M1_HALF
+    p_run = p["MP2"].diff.bottom - M1_SPACE - M1_HALF
+    lane = n["MN3"].gate.top + LI_SPACE + LI_HALF
+    vss_level = n["MN6"].gate.cy
+    vdd_level = p["MP3"].gate.cy
+
+    # Rails. The pfets' supply strips climb on met1, because a top gate pad stands beside each.
+    for strip in (n["MN2"].left, n["MN4"].left, n["MN9"].right):
+        cell.to_rail(strip, 0.0)
+    for strip in (p["MP1"].right, p["MP5"].right, p["MP9"].right):
+        m1_path(cell, (strip.cx, strip.bottom + 0.02 + M1_HALF), (strip.cx, ROW_HEIGHT))
+
+    # gates joined in poly: CLK, mb, m, Q and s
+    for n_name, p_name in (("MN1", "MP1"), ("MN5", "MP5"), ("MN4", "MP4"), ("MN9", "MP9"), ("MN8", "MP8")):
+        bridge(cell, n[n_name], p[p_name], n_name, p_name)
+
+    # clkb: the inverter's drains, the lane, MN2 and MP2 on a strap, and the three pass gates
+    clkb_x = p["MP1"].left.cx
+    riser(cell, clkb_x, n["MN1"].left.top, p["MP1"].left.bottom)
+    strap(cell, n["MN2"], p["MP2"])
+    riser(cell, n["MN3"].gate.cx, n["MN3"].gate.bottom, lane)
+    riser(cell, p["MP7"].gate.cx, p["MP7"].gate.top, lane)
+    riser(cell, n["MN10"].gate.cx, n["MN10"].gate.bottom, lane)
+    cell.box(LI1, clkb_x - LI_HALF, lane - LI_HALF, n["MN10"].gate.cx + LI_HALF, lane + LI_HALF)
+
+    # clkp: met1 runs through the pads in both bands, joined on the way up to MP2 between MN2 and
+    # MN3, clear of the clkb strap
+    clkp_n, clkp_p = n["MN2"].right, p["MP2"].right
+    cell.box(MET1, clkp_n.left - 0.03, n["MN2"].diff.bottom, clkp_p.cx + M1_HALF, n["MN2"].diff.top)
+    m1_path(cell, (n["MN7"].gate.cx, vss_level), (clkp_p.cx, vss_level), (clkp_p.cx, clkp_p.bottom))
+    for name in ("MN6", "MN7"):
+        contact(cell, n[name].gate.cx, vss_level)
+    m1_path(cell, (clkp_p.cx, clkp_p.top - 0.02), (clkp_p.cx, vdd_level), (p["MP3"].gate.cx, vdd_level))
+    contact(cell, p["MP3"].gate.cx, vdd_level)
+
+    # D rises to the pfet run and jogs over to MP3
+    d_n, d_p = n["MN3"].left, p["MP3"].left
+    d_x = flush_right(d_n)
+    m1_path(cell, (d_x, d_n.top - 0.02), (d_x, p_run), (d_p.cx, p_run), (d_p.cx, d_p.bottom))
+
+    # m: up from the nfets' shared drain, along the nfet run to MN4, and up to the pfets
+    m_n, m_p = n["MN6"].left, p["MP5"].left
+    m4 = n["MN4"].gate
+    m1_path(cell, (m_n.cx, m_n.top - 0.02), (m_n.cx, n_run), (m4.cx, n_run))
+    m1_path(cell, (flush_left(m_p), n_run), (flush_left(m_p), m_p.bottom))
+    contact(cell, m4.cx, n_level)
+
+    # mb: a bar between the drains, kept off MP7's pad, and the pfet run to MP5
+    mb_x = flush_left(p["MP7"].left)
+    bar(cell, n["MN7"], p["MP7"], mb_x)
+    mp5 = p["MP5"].gate
+    contact(cell, mp5.cx, p_level)
+    m1_path(cell, (mp5.cx, p_run), (mb_x, p_run))
+
+    # Q: a bar between the drains, kept off MP8's pad and the s bridge, and the nfet run to MN9
+    q_n, q_p = n["MN8"].right, p["MP8"].right
+    q_x = flush_right(q_p)
+    if q_n.right + 0.03 - (q_x - M1_HALF) < 0.05:
+        raise RuntimeError("dff: Q's bar barely reaches MN8's drain")
+    bar(cell, n["MN8"], p["MP8"], q_x)
+    mn9 = n["MN9"].gate
+    contact(cell, mn9.cx, n_level)
+    m1_path(cell, (mn9.cx, n_run), (q_x, n_run))
+
+    # s: a bar between the drains, midway between MP7's pad and MN10's clkb riser, and the pfet
+    # run to the far side of MP8's pad from Q
+    s_x = on_grid((p["MP7"].gate.right + n["MN10"].gate.cx - LI_HALF) / 2)
+    bar(cell, n["MN10"], p["MP7"], s_x)
+    s_pad = p["MP8"].gate.left + LI_HALF
+    contact(cell, s_pad, p_level)
+    m1_path(cell, (s_x, p_run), (s_pad, p_run))
+
+    right = max(max(d.diff.right for d in n.values()) + N_EDGE,
+                max(d.diff.right for d in p.values()) + P_EDGE,
+                q_x + M1_HALF + MET_EDGE)
+    width = snap_width(right)
     cell.frame(width)
-    track(cell, PAD_HALF, width - PAD_HALF, CLK_TRACK)
-    return width
 
-
-def tdc_flop(wn=None, wp=None, length=None):
-    cell = Row("tdc_flop", tdc_flop_devices())
-    pins = draw_flop(cell, EDGE - LI_GAP, EDGE - DIFF_GAP)
-    width = finish(cell, pins["right"])
-
-    # D reaches the left edge, kept half a space inside it
-    track(cell, PAD_HALF + 0.07, pins["D"], IO_TRACK)
-    cell.port("D", pins["D"], IO_TRACK)
-    cell.port("CLK", pins["clock"], CLK_TRACK)
-    cell.port("Q", *pins["Q"])
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
-    return cell
-
-
-def tdc_bin_devices(wn, wp, length):
-    element = [("n", wn, length, "top"), ("p", wp, length, "bottom")]
-    return element + [d for d in tdc_flop_devices() if d not in element]
-
-
-def tdc_bin(wn, wp, length):
-    cell = Row("tdc_bin", tdc_bin_devices(wn, wp, length))
-    x = EDGE
-    n, p, gate_x, drain_x = inverter_column(cell, x, wn, wp, length, length)
-    in_x = gate_input(cell, gate_x, IO_TRACK)
-    li_right = max(n.right.right, p.right.right)
-    diff_right = max(n.diff.right, p.diff.right)
-    pins = draw_flop(cell, li_right, diff_right)
-    width = finish(cell, pins["right"])
-
-    # the element's input and output meet the cell edges on one track, so bins abut
-    track(cell, PAD_HALF, in_x, IO_TRACK)
-    track(cell, drain_x, width - PAD_HALF, IO_TRACK)
-    cell.port("IN", PAD_HALF, IO_TRACK)
-    cell.port("OUT", width - PAD_HALF, IO_TRACK)
-    cell.port("CLK", pins["clock"], CLK_TRACK)
-    cell.port("Q", *pins["Q"])
+    # CLK pin on MN1's pad in the VSS band, 0.37 um wide to meet the met1 area rule alone
+    clk = n["MN1"].gate
+    cell.box(MCON, clk.cx - LI_HALF, vss_level - LI_HALF, clk.cx + LI_HALF, vss_level + LI_HALF)
+    cell.box(MET1, clk.cx - 0.185, vss_level - TRACK_HALF, clk.cx + 0.185, vss_level + TRACK_HALF)
+    cell.port("D", d_x, lane)
+    cell.port("CLK", clk.cx, vss_level)
+    cell.port("Q", q_x, lane)
     cell.port("VSS", width / 2, 0.0)
     cell.port("VDD", width / 2, ROW_HEIGHT)
     return cell

@@ -28,6 +28,11 @@ DIFF_GAP = 0.4
 TAP_INSET = 0.18
 LI_HALF = 0.17
 
+# met1 tracks that run the whole width of every TDC cell, so that bins and spine stages abut
+CHAIN_TRACK = 2.885
+P_TRACK = 0.825
+PB_TRACK = 6.28
+
 DEVICE_DIR = os.environ.get("DEVICE_DIR", "build/devices")
 
 MODELS = {"n": "nfet_01v8_lvt", "p": "pfet_01v8_lvt"}

@@ -19,7 +19,7 @@ def run(*args):
 def test_committed_schematics_are_the_scripts_output(tmp_path):
     assert run("--out", str(tmp_path)).returncode == 0
     written = sorted(os.listdir(tmp_path))
-    assert len(written) == 10
+    assert len(written) == 16
     for name in written:
         assert filecmp.cmp(tmp_path / name, os.path.join(ROOT, "cells", name), shallow=False), name
 
@@ -44,10 +44,24 @@ def test_unknown_cell_is_refused(tmp_path):
     assert result.returncode != 0
 
 
-def test_flop_pfets_come_from_the_leakage_table():
-    lengths = {l for _, kind, *_, l in schematics.FLOP if kind == "p"}
+@pytest.mark.parametrize("table", ["DFF", "LATCH", "PULSE", "CLOCK"])
+def test_fixed_cell_pfets_come_from_the_leakage_table(table):
+    lengths = {l for _, kind, *_, l in getattr(schematics, table) if kind == "p"}
     assert lengths <= {0.35, 0.5, 0.7, 1.0}
-    assert {l for _, kind, *_, l in schematics.FLOP if kind == "n"} == {0.15}
+
+
+FIXED = {"dff": "DFF", "tdc_latch": "LATCH", "tdc_pulse": "PULSE", "tdc_clock": "CLOCK"}
+
+
+@pytest.mark.parametrize("cell", sorted(FIXED))
+def test_no_inner_net_folds_onto_a_port(cell):
+    # SPICE folds case, so an inner net d would be the port D
+    ports = {name for name, _ in schematics.cells((0.42, 1.0, 0.35), (1.0, 2.0, 0.35))[cell][0]}
+    ports |= {"VDD", "VSS"}
+    folded = {port.lower() for port in ports}
+    for _, _, drain, gate, source, _, _ in getattr(schematics, FIXED[cell]):
+        for net in (drain, gate, source):
+            assert net in ports or net.lower() not in folded, net
 
 
 def test_bin_size_reaches_only_the_bin(tmp_path):

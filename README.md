@@ -16,8 +16,11 @@ not met yet.
 | `dl_buffer` | delay-line buffer, two lvt inverters |
 | `dl_latch` | delay-line open latch: transmission gate held on, two inverters, keeper held off |
 | `dl_tgate` | delay-line transmission gate held on, with its restoring inverter |
-| `tdc_flop` | the TDC's sampling flop, master-slave, D, CLK, Q |
-| `tdc_bin` | one TDC bin: an inverter driving the next bin and its own `tdc_flop` |
+| `tdc_latch` | the TDC's pulsed sampling latch: D, P, PB, Q |
+| `tdc_bin` | one TDC bin: an inverter driving the next bin and its own `tdc_latch` |
+| `tdc_pulse` | root of the sampling-clock spine: the sampling pulse, as PULSE_N, from CLK |
+| `tdc_clock` | one spine stage: P and PB for eight bins from PULSE_N |
+| `dff` | rising-edge D flop for registers and the launch path's toggle |
 
 Sizes and the reasons for them are in `doc/cells.md`.
 
@@ -71,7 +74,9 @@ sizes, and sign-off checks that they equal the ones just built.
 | `layout/kit.py` | layers, rules and drawing helpers |
 | `layout/row.py` | the common row: rails, taps, wells, device bands |
 | `layout/elements.py` | the delay-line elements |
-| `layout/flop.py` | the sampling flop and the TDC bin |
+| `layout/latch.py` | the sampling latch and the TDC bin |
+| `layout/spine.py` | the pulse generator and the spine stage |
+| `layout/flop.py` | the dff |
 | `layout/assemble.py` | command line: one cell's layout, or its device list |
 
 Design notes and reviews are in `doc/`.

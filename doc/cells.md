@@ -1,9 +1,10 @@
 # Leaf cells
 
-Every block of the droop monitor is built from five leaf cells: three delay-line elements, the
-TDC's sampling flop, and one TDC bin. All devices are lvt (nfet_01v8_lvt and pfet_01v8_lvt),
-drawn by Magic's generator and wired with klayout.db (`layout/`). The schematics in `cells/` are
-typed out by `cells/schematics.py`.
+Every block of the droop monitor is built from eight leaf cells: three delay-line elements, the
+TDC's sampling latch and its bin, the two cells of the sampling-clock spine, and a D flop for
+registers. All devices are lvt (nfet_01v8_lvt and pfet_01v8_lvt), drawn by Magic's generator and
+wired with klayout.db (`layout/`). The schematics in `cells/` are typed out by
+`cells/schematics.py`.
 
 ## The row
 
@@ -26,6 +27,12 @@ facing the channel and joined on li1, drains joined across the channel on met1. 
 gate's devices have different gate nets, so its gate contacts face the rail bands, where the
 clock or the tied-off gate is picked up.
 
+The TDC cells and the dff bend two of these habits to save wiring. Neighbouring devices share
+diffusion in chains where they can, and their pfets sit lower than 4.0 um (3.41 um in
+`tdc_latch`), which shortens everything that crosses the channel. Every TDC cell carries P and
+PB on met1 tracks across its whole width at y = 0.825 and 6.28 um, and the chain's signal at
+y = 2.885 um, so bins and spine stages abut into a row.
+
 ## Sizes
 
 | cell | devices | width | area (signoff) |
@@ -33,29 +40,34 @@ clock or the tied-off gate is picked up.
 | `dl_buffer` | 2 inverters, Wn/Wp 0.42/1.0, L 0.35 | 3.68 um | 27.7 um2 |
 | `dl_tgate` | transmission gate held on and inverter, Wn/Wp 0.42/1.0, L 0.35 | 3.68 um | 27.7 um2 |
 | `dl_latch` | gate held on, 2 inverters, keeper gate held off, Wn/Wp 0.42/1.0, L 0.35 | 5.98 um | 45.0 um2 |
-| `tdc_flop` | 22 devices, table below | 17.48 um | 131.6 um2 |
-| `tdc_bin` | inverter Wn/Wp 1.0/2.0, L 0.35, and `tdc_flop` | 18.40 um | 138.6 um2 |
+| `tdc_latch` | 9 devices, table below | 4.60 um | 34.6 um2 |
+| `tdc_bin` | inverter Wn/Wp 0.5/1.0, L 0.35, and `tdc_latch` | 5.52 um | 41.6 um2 |
+| `tdc_pulse` | 14 devices, table below | 9.66 um | 72.7 um2 |
+| `tdc_clock` | 3 inverters, table below | 3.68 um | 27.7 um2 |
+| `dff` | 18 devices, table below | 8.74 um | 65.8 um2 |
 
 The signoff area counts the implant and well overhang of the rails, so it is a little more than
 width times row height. The line elements and the bin's inverter take W and L from the command
-line (`make views ELEMENT_WN=... BIN_WP=...`), because the size step will choose them, and each
-layout has been checked at 0.42/1.0/0.35, 1.0/2.0/0.7 and 0.42/0.42/0.5 (Wn/Wp/L, um).
+line (`make views ELEMENT_WN=... BIN_WP=...`), because the size step will choose them. The line
+elements have been checked at 0.42/1.0/0.35, 1.0/2.0/0.7 and 0.42/0.42/0.5 (Wn/Wp/L, um), and the
+bin at 0.5/1.0/0.35, 0.64/1.28/0.35, 1.0/2.0/0.35, 1.0/2.0/0.7 and 0.42/0.42/0.5. The bin is
+5.52 um wide at L 0.35 um and 5.98 um at the other two.
 
 The figures below come from `benches/cells.sp` on the extracted cells, run with
 
     signoff sim signoff/droop_monitor.toml cells --corner CORNER --at temp=T --at vdd=V
 
 Every element drives a copy of itself, as it will in a line or a chain. Delays are 50 % to 50 %
-of one element, rise and fall meaning the element's output edge. Leakage is the mean over the two
-input states.
+of one element, rise and fall meaning the element's output edge. The bins here have their
+latches held closed. Leakage is the mean over the two input states.
 
 | cell | tt 27 C 1.2 V rise/fall | ss -40 C 1.0 V rise/fall | ss 125 C 1.0 V rise/fall | ff -40 C 1.5 V rise/fall | leakage ff 125 C 1.2 V |
 |---|---|---|---|---|---|
 | `dl_buffer` | 267/266 ps | 507/507 ps | 515/515 ps | 136/136 ps | 0.68 uA |
 | `dl_tgate` | 273/384 ps | 567/731 ps | 497/787 ps | 139/184 ps | 0.34 uA |
 | `dl_latch` | 556/542 ps | 1219/1081 ps | 1060/1102 ps | 272/262 ps | 0.68 uA |
-| `tdc_bin`, loaded | 161/181 ps | 283/323 ps | 257/348 ps | 93/93 ps | 2.28 uA |
-| `tdc_flop`, CLK to Q | 622/786 ps | 1607/2217 ps | 1312/1769 ps | 312/349 ps | 1.70 uA |
+| `tdc_bin`, loaded | 189/204 ps | 374/374 ps | 324/411 ps | 101/104 ps | 0.63 uA |
+| `dff`, CLK to Q | 852/705 ps | 2425/2116 ps | 1956/1604 ps | 390/312 ps | 0.20 uA |
 
 The leakage agrees with the plan's leakage and drive table by hand: a buffer always has one
 pfet of 1.0 um off, which the table puts at 0.67 uA at ff, 125 C (0.68 uA simulated), and the
@@ -108,75 +120,216 @@ would give about 340 ps and half of it about 217 ps, so the hand figure tells a 
 the simulated one. This gap between schematic and extracted delay is the reason every figure of
 the tool comes from extracted cells.
 
+## The TDC: sampling latch, bin and spine
+
+A sample is taken by a short pulse that opens every bin's latch at once. The root of the spine,
+`tdc_pulse`, makes PULSE_N, which is low from the rising edge of CLK until CLK has passed three
+slow inverters (W 0.42 um, L 0.7 um). Each `tdc_clock` turns PULSE_N into P and PB for the eight
+bins on either side of it. A `tdc_latch` is open while P is high and PB is low, and holds for the
+rest of the period, so the sampled thermometer code stands still for the encoder for about 8 ns.
+Below, "the pulse" is the time when P is high and PB is low at once, read at 50 % of the lower of
+P and VDD - PB, and it closes when that level falls through 50 %.
+
+| cell | ports | devices, Wn/Wp (L) um |
+|---|---|---|
+| `tdc_pulse` | CLK, PULSE_N | 3 inverters 0.42/0.42 (0.7); NAND2 of CLK and c3, 0.42/0.42 (0.15/0.35); buffer 0.42/0.84 then 0.84/1.68 (0.15/0.35) |
+| `tdc_clock` | PULSE_N, P, PB | P: 0.42/0.84; pd: 0.42/0.42; PB from pd: 0.84/1.26 (all 0.15/0.35) |
+| `tdc_latch` | D, P, PB, Q | table below |
+| `tdc_bin` | IN, P, PB, OUT, Q | inverter IN to OUT (Makefile sizes, 0.5/1.0, L 0.35) and `tdc_latch` with D = OUT |
+
+PB has a small inverter of its own rather than following P. The first drawing took PB from P,
+so PB lagged P by P's slow edge, about 0.8 ns at ss, -40 C, and the latch was open for barely
+60 % of P's width. Now PB lags by one lightly loaded inverter. P leads on purpose: when the pulse
+closes, the nfet side of the latch's input shuts first and the slower pfet side last.
+
+### The sampling latch
+
+| device | gate | role | W/L, um |
+|---|---|---|---|
+| MN1, MP1 | D | input inverter, the bin's only load | 0.84/0.15, 0.84/0.35 |
+| MN2, MP2 | P, PB | input clock switches, next to x | 0.84/0.15, 0.84/0.35 |
+| MN3, MP3 | x | output inverter, x to Q | 0.42/0.15, 0.42/0.5 |
+| MN4, MN5 | Q, PB | keeper pull-down, on while PB is high | 0.42/0.15 |
+| MP4 | Q | keeper pull-up, weak and never clocked | 0.42/0.7 |
+
+D drives two gates whatever the latch does, so the bin sees the same load open and closed
+(row bin_open_closed below). The keeper's pull-up needs no clock: while the latch holds, MN2 is
+off, and nothing but leakage can pull x down. Dropping the clocked pfet that a plain clocked
+keeper has takes a 1.9 fF gate per latch off P. MP4 must stay weak, because the input nfets fight
+it whenever x falls. At L 0.7 um they win within half a pulse at every corner. With 0.42 um
+input devices the pfet stack was the slow one: in a schematic probe (not kept) at ss, -40 C,
+1.0 V with 2 fF on x, D to Q took 1.36 ns for a falling D and 0.69 ns for a rising one, so the
+two edges would be sampled at instants more than a bin apart. At 0.84 um the extracted latch
+samples both edges within 30 ps of each other (set-up below).
+
+Every pfet off a timing path is at L 0.5 um or more: MP4 at 0.7 um, and MP3 at 0.5 um because
+its leakage (0.28 uA at L 0.35 um, ff, 125 C, off half the time) was a tenth of the bin's budget.
+
+Note that SPICE folds case, so the latch's inner nodes are ni, pi and nk, never d, p or q. A
+probe latch with an inner node d was silently shorted to its D input, and `tests/test_schematics.py`
+now checks every fixed cell for such a name.
+
+### Timing
+
+From `benches/latch_timing.sp` on the extracted cells, with the latch and the dff on one
+`tdc_clock` loaded by three bins and five latches, run with
+
+    signoff sim signoff/droop_monitor.toml latch_timing --corner ss --at temp=-40 --at vdd=1.0
+    signoff sim signoff/droop_monitor.toml latch_timing --corner ff --at temp=-40 --at vdd=1.5
+
+Set-up and hold are found by bisection on D's edge (9 steps of a 3 ns span, so about 6 ps). The
+latch's are taken against the close of the pulse, the dff's against the 50 % point of CLK. A
+negative hold means that D may change that long before the reference without reaching Q.
+Q carries 2 fF.
+
+| figure | ss -40 C 1.0 V | ff -40 C 1.5 V |
+|---|---|---|
+| pulse width (P high and PB low) | 1971 ps | 386 ps |
+| P high | 2403 ps | 468 ps |
+| latch D to Q, D changing mid-pulse, rise/fall | 1048/1020 ps | 206/212 ps |
+| latch pulse to Q, D settled 1 ns before, rise/fall | 1122/1079 ps | 147/204 ps |
+| latch CLK to Q, through `tdc_pulse` and `tdc_clock`, rise/fall | 2835/2792 ps | 521/578 ps |
+| latch set-up before the close, rising/falling D | 893/863 ps | 119/125 ps |
+| latch hold after the close, rising/falling D | -887/-857 ps | -113/-119 ps |
+| dff CLK to Q, rise | 2425 ps | 390 ps |
+| dff set-up, rising/falling D | -22/389 ps | -22/55 ps |
+| dff hold, rising/falling D | 27/-383 ps | 27/-49 ps |
+
+The latch's set-up and hold add up to the search's resolution, so it samples at one instant,
+0.86 to 0.89 ns before the pulse closes at ss, -40 C, 1.0 V and 0.12 ns at ff, -40 C, 1.5 V.
+That offset is the aperture a(V) of k(V), which the characterisation step measures. The pulse is
+as long as the latch needs at ss, -40 C, 1.0 V: D to Q plus set-up is 1048 + 893 = 1941 ps
+against a 1971 ps pulse. It is longer than the plan's 1.5 ns because the latch error check below
+asks for a D that changes halfway through the pulse to be captured, and at L 0.6 um for the slow
+inverters one latch missed that at ss, 125 C, 1.0 V. The dff's worst hold is 27 ps for a rising
+D, which any driving flop's CLK to Q covers.
+
 ### The bin
 
-The bin's inverter drives the next bin's inverter, the D input of its own flop with the master
-open, and an 18 um met1 route across the bin to the next one. With the line element's
-0.42/1.0 um the loaded bin took 412/659 ps at ss, 125 C, 1.0 V, a mean of 535 ps, far over the
-encoder's 312 ps for 64 bins. At 1.0/2.0 um, the widest the row holds, the means are 303 ps at ss
--40 C and 302 ps at ss 125 C, 1.0 V. Consecutive bins alternate edges, so the mean of rise and
-fall is the bin delay that sets the encoder's gap. This meets 312 ps, but only just, and the
-second review of the plan (doc/design_review.rst, R2-6) asks for about 297 ps, checked where the
-code reaches 0 rather than at 1.0 V. The size step must confirm the gap with these loaded figures,
-and the flop's D load and the route are where a faster bin can come from.
+The bin's inverter drives the next bin's inverter, its own latch's input and 2.6 fF of wiring.
+The bin is 5.52 um wide, against 18.4 um for the first bin with its flop. Its mean loaded delay,
+the mean of rise and fall of one bin in a chain of bins with their latches closed, sets the
+encoder's gap, and its current is most of the TDC's. Both come from `benches/cell_current.sp`
+(`bin_closed_ps` at 1.0 V, `bin_ua` at 1.2 V), with the layout and netlist built at each size:
 
-### The sampling flop
-
-A transmission-gate master-slave flop: two local clock inverters (CLK to clkb to clkp), a master
-open while CLK is low, a slave open while CLK is high, and an output inverter from the slave node,
-so Q's load never reaches the stored state. nfets are W 0.42, L 0.15 um throughout. Each pfet's W
-and L comes from the plan's leakage and drive table.
-
-| device | role | pfet W/L, um | reason |
+| inverter Wn/Wp, L 0.35 um | mean loaded delay, ss -40 C 1.0 V | ss 125 C 1.0 V | current per bin, ff 125 C 1.2 V |
 |---|---|---|---|
-| MP1, MP2 | clock inverters | 0.84/0.35 | each drives four gates and the clock tracks; slow local clocks widen the overlap of the master's input and feedback gates |
-| MP3 | master input gate | 0.42/0.35 | data path |
-| MP4 | master inverter | 0.42/0.35 | data path |
-| MP5, MP6 | master keeper and its gate | 0.42/0.7 | hold only; leaks 7 % of a 0.35 um pfet |
-| MP7 | slave input gate | 0.42/0.35 | data path |
-| MP8 | slave inverter, s to sb | 0.42/0.5 | must settle within half a period before the slave closes; 1.0 um was too slow at ss, -40 C |
-| MP9, MP10 | slave keeper and its gate | 0.42/0.7 | hold only |
-| MP11 | output inverter | 0.42/0.35 | drives the XNOR register's input |
+| 1.0/2.0 | 261 ps | 266 ps | 4.02 uA |
+| 0.64/1.28 | 322 ps | 319 ps | 3.57 uA |
+| 0.5/1.0 | 374 ps | 367 ps | 3.40 uA |
 
-The first drawing had 1.0 um keepers and a 1.0 um slave inverter. In a probe run of ngspice on
-that extracted flop at ss, -40 C, 1.0 V the slave node settled too slowly and the flop stored
-wrong values, while the schematic, without the wiring, still worked. A second version had the master
-inverter, the slave gate and the output inverter at 0.84 um and the slave inverter at L 0.35 um.
-On the cell bench it gave 1479/1430 ps clock-to-Q at ss, -40 C, 1.0 V but 2.23 uA of leakage at
-ff, 125 C, so those pfets are back at 0.42 um (and L 0.5 um in the slave inverter). 2.2 ns still
-leaves most of a period to the XNOR register.
+So 64 bins (297 ps or less) need the 1.0/2.0 inverter at about 4.0 uA a bin, over the 3.5 uA
+target, and 48 bins (about 400 ps) fit the 0.5/1.0 inverter at 3.40 uA. The Makefile's default is
+0.5/1.0, and the size step makes the final choice.
 
-With CLK at 100 MHz and D changing every period, the extracted flop draws 6.47 uA at ff, 125 C,
-1.2 V and 4.56 uA at tt, 27 C, 1.2 V (`flop_current_ua` of the cell bench, the mean supply
-current from 10 to 30 ns, two periods). At tt the leakage is 8 nA, so C V f by hand should give
-nearly all of it. Each period clkb and clkp rise once, and the other nodes once every two
-periods. Node m is charged through the master's gate from D, which the bench drives, so it draws
-nothing from the flop's supply. Loads are the extracted wiring, Cox W L of the gates each node
-drives, and the drain junctions from ad/pd as for the buffer above.
+## Current rows
 
-| node | wiring | gates or load | drains | total | rises a period |
+`benches/cell_current.sp` holds the project's own rows in `signoff/droop_monitor.toml`, which
+`signoff run` judges at every corner. One run contains:
+
+- eight bins on one `tdc_clock` fed by `tdc_pulse`, between a bin that shapes the incoming edge and
+  one that loads the last, with one edge through the chain every 10 ns, alternating in polarity as
+  the toggle launches them. The edge enters 0.5 ns into the period and passes every bin before
+  the pulse, so every latch's Q changes every period, which is the most the latches can switch.
+  Each Q carries 2 fF for the encoder's input. `bin_ua` is the mean current of the eight bins and
+  their `tdc_clock` over two periods, divided by eight. `tdc_pulse` is printed apart (`pulse_ua`).
+- eight latches on a second `tdc_clock`. A first pass measures the pulse, and a second places D's
+  edges against it: 1 ns before it opens, as it opens, halfway through it (rising and falling),
+  20 ps after it has fallen to a tenth of VDD (rising and falling), a pulse-long high that ends
+  there, and 3 ns into the hold. `benches/latch_check.py` reads the waveforms and counts, over
+  all four pulses and eight latches (32 checks), the latches that do not hold the value D had a
+  quarter pulse before the close, or whose Q moves between one pulse width after the close and
+  the next pulse. A D edge inside that aperture fails the run, as does a missing or unreadable
+  waveform.
+- a bin with its latch held open and one with it held closed, each between two closed bins.
+- the dff with D changing 3 ns after every CLK edge.
+
+| row | target | worst | where |
+|---|---|---|---|
+| bin_current | at most 3.5 uA at 1.2 V | 3.40 uA | ff, 125 C |
+| dff_current | at most 3.5 uA at 1.2 V | 3.25 uA | ff, 125 C |
+| latch_errors | 0 at 1.0 and 1.5 V | 0 of 32 at all 18 points | |
+| latch_checks | at least 32 | 32 at all 18 points | |
+| bin_open_closed | within 2 % at 1.0 V | 1.50 % | ff, 27 C |
+
+The currents at every corner and temperature come from `signoff run signoff/droop_monitor.toml`
+on the commit that brought this table (its spec/values.csv):
+
+| uA at 1.2 V | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 |
+|---|---|---|---|---|---|---|---|---|---|
+| bin with an eighth of `tdc_clock` | 2.35 | 2.47 | 2.78 | 2.26 | 2.39 | 2.57 | 2.42 | 2.58 | 3.40 |
+| dff | 2.59 | 2.72 | 2.96 | 2.51 | 2.65 | 2.85 | 2.67 | 2.81 | 3.25 |
+
+At ff, 125 C the bin's 3.40 uA is 2.41 uA in the bin and 0.99 uA of `tdc_clock`, and
+`tdc_pulse` draws 6.66 uA apart. The CLK pin of the dff is driven by the bench's source, so its
+charge (an inverter gate and 0.65 fF of wiring) belongs to the clock tree that will drive it.
+
+### C V f by hand
+
+At tt, 27 C, 1.2 V the bench gives 1.66 uA for a bin's own supply and 6.42 uA for its
+`tdc_clock`, so 2.47 uA a bin. Leakage there is a few nA, so nearly all of it is charge. By hand,
+each node draws C V from the supply once for every rise and fall. OUT, x and Q change once a
+period, so each rises every other period, while P, PB and pd rise and fall every period. Loads
+are the extracted wiring of `tdc_bin` and `tdc_clock` (`signoff extract`), Cox W L of the gates
+each node drives (8.33 fF/um2 nfet, 8.16 fF/um2 pfet) plus 0.56 fF per um of gate width for overlap
+and gate edges, as for the buffer above, and the drain junctions from ad/pd at the kit's tt
+zero-bias values times 0.8.
+
+| node | wiring | gates | drains and load | total | rises a period |
 |---|---|---|---|---|---|
-| clkb | 5.3 fF | 7.6 fF | 0.5 fF | 13.3 fF | 1 |
-| clkp | 4.7 fF | 4.6 fF | 0.5 fF | 9.8 fF | 1 |
-| mb, mf, s, sb, sf | 10.6 fF | 9.8 fF | 3.0 fF | 23.3 fF | 1/2 |
-| Q | 0.7 fF | 2.0 fF (the bench's load) | 0.3 fF | 3.0 fF | 1/2 |
+| OUT, with the next bin's IN | 2.57 fF | 4.31 + 0.84 fF next inverter, 3.45 + 0.94 fF own latch | 0.55 fF | 12.7 fF | 1/2 |
+| x | 1.75 fF | 2.23 + 0.47 fF | 0.92 fF | 5.4 fF | 1/2 |
+| Q | 1.27 fF | 2.92 + 0.47 fF | 0.33 fF + 2 fF bench load | 7.0 fF | 1/2 |
+| ni, pi, nk | 1.02 fF | | about 1 fF | 2 fF | about 1/2 |
+| P, eight bins and `tdc_clock` | 9.93 fF | 8 x 1.52 fF | 0.38 fF | 22.5 fF | 1 |
+| PB, eight bins and `tdc_clock` | 15.85 fF | 8 x 3.63 fF | 0.75 fF | 45.6 fF | 1 |
+| pd | 1.20 fF | 4.65 + 1.18 fF | 0.35 fF | 7.4 fF | 1 |
 
-That is 23.1 fF + 26.3 fF / 2 = 36.3 fF a period, and 36.3 fF x 1.2 V x 100 MHz = 4.35 uA, 5 %
-under the simulated 4.56 uA. The hand count leaves out the current that flows through both
-devices of a gate while its input swings, which the simulation holds. The clock nets take about
-two thirds of the switching, and the plan's current budget (section "Current budget") answers
-that with pulsed latches on one shared pulse.
+The bin's own supply takes (12.7 + 5.4 + 7.0 + 2) / 2 = 13.5 fF a period, and 13.5 fF x 1.2 V x
+100 MHz = 1.63 uA against 1.66 uA simulated. `tdc_clock` takes 75.5 fF a period, 9.1 uA against
+6.42 uA simulated. The hand count is high there because it charges every gate with its whole
+Cox W L, while MP2 and MN5 have sources that float while the latch holds and so present less.
+Together the hand figure is 1.63 + 9.1 / 8 = 2.76 uA a bin against 2.47 uA simulated, 12 % high,
+close enough to tell a factor of 2 either way.
 
-The flop's leakage, 1.70 uA at ff, 125 C, 1.2 V, is the largest item in the sensor. With 65 flops
-and 64 bin inverters the TDC alone leaks about 150 uA, against the plan's first tally of 50 uA for
-line and TDC together. Row 6 (500 uA) is judged at the top level, so this is an open risk for the
-size step's current prediction. The clock inverters' pfets are the next place to cut, at some cost
-in clock sharpness.
+## The dff
 
-Two hazards matter for the benches. At ss, -40 C, 1.0 V the local clocks take about 1 ns to
-swing, so for that long after CLK falls the master's input gate is open while its feedback gate
-is not yet closed, and D fights the keeper. The flop still captures correctly at every corner,
-but the aperture is wider than the devices alone suggest, which the aperture offset's
-characterisation will measure. And a simulation that starts from the operating point can find
-the slave's loop in its midway state, so a bench gives every flop one clock edge before it
-measures anything.
+A transmission-gate master-slave flop for the encoder's and logger's registers and the launch
+path's toggle: two local clock inverters (CLK to clkb to clkp), a master open while CLK is low, a
+slave open while CLK is high, and Q straight from the slave's inverter. Each keeper is built as
+the sampling latch's is: a weak pfet holds the node high with no clock, and a stack with one
+clocked nfet holds it low. That keeps the keepers' clocked pfets off clkb and clkp. nfets are
+W 0.42, L 0.15 um throughout.
+
+| device | role | pfet W/L, um |
+|---|---|---|
+| MP1, MP2 | clock inverters | 0.42/0.5 |
+| MP3 | master input gate | 0.42/0.35 |
+| MP4 | master inverter, m to mb | 0.42/0.5 |
+| MP5 | master keeper pull-up (MN5, MN6 on clkp pull down) | 0.42/0.7 |
+| MP7 | slave input gate | 0.42/0.5 |
+| MP8 | slave inverter, s to Q | 0.42/0.5 |
+| MP9 | slave keeper pull-up (MN9, MN10 on clkb pull down) | 0.42/0.7 |
+
+MP7 and MP8 sit on the data path but at L 0.5 um. In a schematic probe (not kept) at ff, 125 C,
+1.2 V, the dff at 0.35 um leaked up to 1.15 uA in one static state and 0.15 uA at 0.5 um, and
+its current with D changing fell from 2.42 to 2.08 uA. The cost is CLK to Q, 2.4 ns at ss, -40 C,
+1.0 V, where a register still has most of a period to spare. The layout is 8.74 um wide with
+13.2 fF of wiring, 4.9 fF of which lies between the rails; clkb carries 2.16 fF and clkp 1.85 fF,
+against 5.3 and 4.7 fF in the first flop.
+
+## Before and after
+
+Supply current at 1.2 V and 100 MHz on extracted cells. The first bin and flop figures are the
+plan's measurement (section "Current budget") and the earlier cell bench's `flop_current_ua`;
+the new ones are `bin_ua` and `dff_ua` of the sign-off run above.
+
+| figure | tt 27 C | ff 125 C |
+|---|---|---|
+| first bin: inverter 1.0/2.0 and master-slave flop, with its share of the CLK driver | 6.5 uA | 9.3 uA |
+| bin now: inverter 0.5/1.0 and `tdc_latch`, with an eighth of `tdc_clock` | 2.47 uA | 3.40 uA |
+| bin now with the 1.0/2.0 inverter | | 4.02 uA |
+| first flop (`tdc_flop`), D changing every period | 4.56 uA | 6.47 uA |
+| `dff`, D changing every period | 2.72 uA | 3.25 uA |
+
+For 48 bins that is 163 uA at ff, 125 C, inside the plan's 168 uA line for M = 48.
