@@ -66,6 +66,14 @@ elements and `BIN_WN`, `BIN_WP`, `BIN_L` for the bin's inverter), for example
 The committed schematics in `cells/` are typed out by `cells/schematics.py` at the default
 sizes, and sign-off checks that they equal the ones just built.
 
+## Benches
+
+| bench | what it measures | rows |
+|---|---|---|
+| `benches/cells.sp` | loaded delays, CLK to Q and leakage of the leaf cells | none; run by hand with `signoff sim` |
+| `benches/cell_current.sp` | bin and dff supply current, sampling-latch errors (counted by `benches/latch_check.py`), bin delay with the latch open and closed | the project's own bin_current, dff_current, latch_errors, latch_checks, bin_open_closed |
+| `benches/latch_timing.sp` | latch and dff D to Q, CLK to Q, set-up and hold | none; run by hand with `signoff sim` |
+
 ## Layout
 
 | path | contents |

@@ -1,11 +1,37 @@
 # CI budget
 
 CI must end within 60 minutes, and the plan's target for the whole sign-off run is 45 minutes
-(the plan, section CI time). Today CI builds and signs off the five leaf cells and runs no bench,
-so it takes well under a minute. This table is renewed by every issue that adds a bench or a
-block, with the seconds measured on the extracted netlists.
+(the plan, section CI time). Today CI builds and signs off the eight leaf cells and runs one
+bench, `cell_current`, 27 times, so it takes under three minutes on 8 cores. This table is
+renewed by every issue that adds a bench or a block, with the seconds measured on the extracted
+netlists.
 
-## Measured steps
+## The cell_current bench
+
+`benches/cell_current.sp` feeds the project's own rows, which `signoff run` judges at every
+corner (tt, ss, ff) and temperature (-40, 27, 125 C) at 1.2 V for the currents, 1.0 and 1.5 V for
+the latch errors and 1.0 V for the bin's load, so 27 runs. One run simulates 19 ns, then 45 ns,
+of 16 bins, 2 spine stages, a pulse generator, 8 latches and a dff (about 290 devices).
+Measured on commit c0fa36f in a fresh clone with a copy of the shared folder beside it, under
+`env -i` with only PATH, PDK_ROOT and an empty HOME set, one run each:
+
+| step | command | seconds |
+|---|---|---|
+| the whole of `.ci/run` | `/usr/bin/time -f %e bash .ci/run` | 144.9 |
+| sign-off's spec check, 27 runs of `cell_current` with `benches/latch_check.py` after each | `seconds` of spec in report.json | 129.2 |
+| one run at tt 27 C 1.2 V, extracted, outside CI | `signoff sim signoff/droop_monitor.toml cell_current --corner tt --at temp=27 --at vdd=1.2` | 31.7 |
+| one run at ss -40 C 1.0 V | as above | 37.4 |
+| one run at ff 125 C 1.2 V | as above | 37.5 |
+
+The 27 runs take about 950 s of one core, so on the 2 cores that the workplace's machine note
+gives they would take about 8 minutes. Signoff ran them in parallel here.
+
+## Earlier steps
+
+The table below predates the `cell_current` bench and the new cells. Its views, device rules,
+drc, lvs and pex steps have grown by about a second each with eight cells in place of five
+(drc 4.0 s, lvs 0.8 s, pex 0.8 s, faults 0.9 s in the run above).
+
 
 Measured on commit b387281 on this machine (8 cores as `nproc` reports them, AMD EPYC, 23 GiB),
 each time in a fresh clone with a copy of the shared folder beside it, under `env -i` with only
@@ -34,8 +60,9 @@ run.
 
 ## Benches outside CI
 
-The cell bench (`benches/cells.sp`) feeds no row yet, so `signoff run` notes it and does not run
-it. One run of it at one corner, temperature and supply takes:
+The cell bench (`benches/cells.sp`) and the timing bench (`benches/latch_timing.sp`) feed no
+row, so `signoff run` notes them and does not run them. One run of the cell bench at one corner,
+temperature and supply takes:
 
 | run | seconds |
 |---|---|
@@ -44,3 +71,7 @@ it. One run of it at one corner, temperature and supply takes:
 
 These were timed with the shell's `time` on commit 04e494c, before the flop supply current was
 added to the bench.
+
+One run of `signoff sim signoff/droop_monitor.toml latch_timing` on the extracted cells took
+215 s at ss -40 C 1.0 V and 183 s at ff -40 C 1.5 V on commit c0fa36f's cells (74 transient runs,
+most of them the bisections), timed with `/usr/bin/time`.
