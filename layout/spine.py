@@ -6,9 +6,10 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
 
-from kit import DIFF, LI1, MCON, MET1, NWELL, Rect  # noqa: E402
+from kit import DIFF, LI1, MET1, NWELL, Rect  # noqa: E402
 from row import (CHAIN_TRACK, N_BOTTOM, N_WIDTH_MAX, NWELL_BOTTOM, P_TRACK, P_WIDTH_MAX,  # noqa: E402
                  PB_TRACK, ROW_HEIGHT, Row, snap_width)
+from flop import contact, track  # noqa: E402
 from schematics import CLOCK, PULSE  # noqa: E402
 
 LI_SPACE = 0.17
@@ -17,7 +18,6 @@ STRAP_HALF = 0.085
 # facing supply strips of two columns that share their diffusion, one mcon space apart
 STRIP_STEP = 0.36
 TRACK_HALF = 0.115
-PAD_HALF = 0.145
 # half a spacing rule or more from the cell edge, so that any neighbour can abut
 EDGE = 0.2
 
@@ -37,17 +37,6 @@ def on_grid(value):
 
 def sizes(table):
     return {name: (w, l) for name, _, _, _, _, w, l in table}
-
-
-def contact(cell, x, y):
-    """An mcon with a met1 pad 0.29 um wide and 0.23 um tall, to sit on a horizontal track."""
-    cell.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    cell.box(LI1, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    cell.box(MET1, x - PAD_HALF, y - TRACK_HALF, x + PAD_HALF, y + TRACK_HALF)
-
-
-def track(cell, x1, x2, y):
-    cell.box(MET1, min(x1, x2) - PAD_HALF, y - TRACK_HALF, max(x1, x2) + PAD_HALF, y + TRACK_HALF)
 
 
 def full_track(cell, y):
