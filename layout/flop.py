@@ -5,8 +5,8 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
 
-from kit import DIFF, LI1, MCON, MET1, POLY  # noqa: E402
-from row import ROW_HEIGHT, Row, snap_width  # noqa: E402
+from kit import LI1, MCON, MET1, POLY  # noqa: E402
+from row import ROW_HEIGHT, Row, merge, on_grid, snap_width  # noqa: E402
 from schematics import DFF  # noqa: E402
 
 TRACK_HALF = 0.115
@@ -16,7 +16,6 @@ M1_HALF = 0.07
 M1_SPACE = 0.14
 LI_SPACE = 0.17
 DIFF_SPACE = 0.27
-GRID = 0.005
 
 # The nfets sit as high as their implant allows (its edge lands on the row's n-select edge at
 # 3.0 um). The channel holds one li1 lane, for clkb, between the nfet and pfet gate pads, so
@@ -74,10 +73,6 @@ def dff_devices(wn=None, wp=None, length=None):
         if device(name) not in devices:
             devices.append(device(name))
     return devices
-
-
-def on_grid(value):
-    return round(value / GRID) * GRID
 
 
 # wiring
@@ -141,12 +136,6 @@ def strap(cell, nfet, pfet):
     x = on_grid((nfet.gate.cx + pfet.gate.cx) / 2)
     cell.box(LI1, x - LI_HALF, nfet.gate.bottom, x + LI_HALF, pfet.gate.top)
     return x
-
-
-def merge(cell, left, right):
-    """Fill the diffusion between two devices an mcon space apart, and merge their strips' met1 pads."""
-    cell.box(DIFF, left.diff.right - 0.05, left.diff.bottom, right.diff.left + 0.05, left.diff.top)
-    cell.box(MET1, left.right.left - 0.03, left.diff.bottom, right.left.right + 0.03, left.diff.top)
 
 
 # placement

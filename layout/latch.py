@@ -7,9 +7,9 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
 
 from flop import contact, riser, track  # noqa: E402
-from kit import DIFF, LI1, MET1, NWELL, POLY, Rect  # noqa: E402
+from kit import LI1, MET1, NWELL, POLY, Rect  # noqa: E402
 from row import (CHAIN_TRACK, N_BOTTOM, P_TRACK, PB_TRACK, ROW_HEIGHT, Row, gate_input,  # noqa: E402
-                 inverter_column, snap_width)
+                 inverter_column, merge, on_grid, snap_width)
 from schematics import LATCH  # noqa: E402
 
 LI_SPACE = 0.17
@@ -58,10 +58,6 @@ SIDES = {
 }
 
 SIZES = {name: (w, l) for name, _, _, _, _, w, l in LATCH}
-
-
-def on_grid(value):
-    return round(value / 0.005) * 0.005
 
 
 def grid_up(value):
@@ -130,15 +126,6 @@ def offsets(cell, names, shared):
         step = 0.0 if shared and SIZES[name][0] == SIZES[last][0] else STRIP_STEP
         lefts[name] = on_grid(right_strip(cell, last, lefts) + step - (model.left.cx - model.diff.left))
     return lefts
-
-
-def merge(cell, left, right):
-    """Join two devices an mcon space apart into one diffusion, and their strips' met1 pads into
-    one, over the narrower device's height."""
-    bottom = max(left.diff.bottom, right.diff.bottom)
-    top = min(left.diff.top, right.diff.top)
-    cell.box(DIFF, left.diff.right - 0.05, bottom, right.diff.left + 0.05, top)
-    cell.box(MET1, left.right.left - 0.03, bottom, right.left.right + 0.03, top)
 
 
 def place_chain(cell, names, lefts, x, y, top=False):

@@ -10,7 +10,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from kit import CONTACT, LI1, LICON, LVTN, MCON, MET1, NSDM, NWELL, PSDM, TAP, Drawing
+from kit import CONTACT, DIFF, LI1, LICON, LVTN, MCON, MET1, NSDM, NWELL, PSDM, TAP, Drawing
 
 ROW_HEIGHT = 6.8
 SITE = 0.46
@@ -120,6 +120,19 @@ class Row(Drawing):
 
 def snap_width(width):
     return math.ceil(width / SITE - 1e-9) * SITE
+
+
+def on_grid(value):
+    return round(value / 0.005) * 0.005
+
+
+def merge(cell, left, right):
+    """Join two devices an mcon space apart into one diffusion, and their strips' met1 pads into
+    one, over the narrower device's height."""
+    bottom = max(left.diff.bottom, right.diff.bottom)
+    top = min(left.diff.top, right.diff.top)
+    cell.box(DIFF, left.diff.right - 0.05, bottom, right.diff.left + 0.05, top)
+    cell.box(MET1, left.right.left - 0.03, bottom, right.left.right + 0.03, top)
 
 
 def inverter_column(cell, x, wn, wp, ln, lp):
