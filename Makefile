@@ -16,10 +16,13 @@ BIN_WN ?= 0.5
 BIN_WP ?= 1.0
 BIN_L ?= 0.35
 
-CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_pulse tdc_clock dff
+# characterisation copies of the line and bin elements, at fixed sizes (cells/schematics.py)
+VARIANTS := $(foreach length,l35 l50 l70,$(foreach cell,dl_buffer dl_latch dl_tgate tdc_bin tdc_bin_buffer,$(cell)_$(length)))
+CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse tdc_clock dff \
+    launch_path clk_spine $(VARIANTS)
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
-cell_sizes = $(if $(filter tdc_bin,$(1)),$(BIN_SIZES),$(SIZES))
+cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))
 LAYOUT_SOURCES := $(wildcard layout/*.py)
 
 .PHONY: views netlists layouts rules signoff test check clean FORCE
@@ -68,7 +71,7 @@ build/netlist/%.spice: build/sch/stamp
 build/devices/list: $(LAYOUT_SOURCES) build/sizes
 	@mkdir -p build/devices
 	for cell in $(CELLS); do \
-	    sizes="$(SIZES)"; [ $$cell = tdc_bin ] && sizes="$(BIN_SIZES)"; \
+	    sizes="$(SIZES)"; case $$cell in tdc_bin|tdc_bin_buffer) sizes="$(BIN_SIZES)";; esac; \
 	    $(KLAYOUT_PYTHON) layout/assemble.py $$cell $$sizes --devices build/devices/$$cell.list || exit 1; \
 	done
 	sort -u build/devices/*.list > $@

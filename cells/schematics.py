@@ -1,7 +1,9 @@
 """Types out the xschem schematics and symbols of the leaf cells.
 
-The line elements (dl_buffer, dl_latch, dl_tgate) and the inverter of tdc_bin take their W and
-L from the command line, because the size step chooses them. The other cells have fixed sizes.
+The line elements (dl_buffer, dl_latch, dl_tgate) and the inverters of tdc_bin and tdc_bin_buffer
+take their W and L from the command line, because the size step chooses them. The
+characterisation copies of those cells (names ending _l35, _l50, _l70) and the other cells have
+fixed sizes.
 """
 
 import argparse
@@ -127,20 +129,111 @@ def bin_devices(wn, wp, length):
     ]
 
 
+def bin_buffer_devices(wn, wp, length):
+    return [
+        ("MN1", "n", "mid", "IN", "VSS", wn, length),
+        ("MP1", "p", "mid", "IN", "VDD", wp, length),
+        ("MN2", "n", "OUT", "mid", "VSS", wn, length),
+        ("MP2", "p", "OUT", "mid", "VDD", wp, length),
+    ]
+
+
+# launch_path: LAUNCH's input buffer clocks a dff that toggles through tb. OUT is buffered from
+# tb, so that the line sees the same driver on both edges rather than the dff's slow Q pfet.
+LAUNCH_PATH = [
+    ("MN1", "n", "lb", "LAUNCH", "VSS", 0.42, 0.15),
+    ("MP1", "p", "lb", "LAUNCH", "VDD", 0.84, 0.35),
+    ("MN2", "n", "lc", "lb", "VSS", 0.42, 0.15),
+    ("MP2", "p", "lc", "lb", "VDD", 0.84, 0.35),
+    ("MN3", "n", "tb", "tq", "VSS", 0.42, 0.15),
+    ("MP3", "p", "tb", "tq", "VDD", 0.84, 0.35),
+    ("MN4", "n", "OUT", "tb", "VSS", 0.42, 0.15),
+    ("MP4", "p", "OUT", "tb", "VDD", 0.84, 0.35),
+]
+
+# clk_spine: CLK's input buffer ahead of tdc_pulse
+CLK_BUFFER = [
+    ("MN1", "n", "cb", "CLK", "VSS", 0.42, 0.15),
+    ("MP1", "p", "cb", "CLK", "VDD", 0.84, 0.35),
+    ("MN2", "n", "ck", "cb", "VSS", 0.42, 0.15),
+    ("MP2", "p", "ck", "cb", "VDD", 0.84, 0.35),
+]
+
+# characterisation copies of the line and bin elements, at fixed W and each L the size step
+# may choose
+LENGTHS = (0.35, 0.5, 0.7)
+LINE_SIZE = (0.42, 1.0)
+BIN_SIZE = (0.5, 1.0)
+# the bins on clk_spine's clock tracks
+SPINE_BIN = "tdc_bin_l35"
+SPINE_BINS = 8
+
+
+def suffix(length):
+    return f"_l{round(length * 100)}"
+
+
+def supplies(**pins):
+    return dict(pins, VDD="VDD", VSS="VSS")
+
+
+def bin_cell(devices):
+    return ([("IN", "in"), ("P", "in"), ("PB", "in"), ("OUT", "out"), ("Q", "out")], devices,
+            [("x1", "tdc_latch", supplies(D="OUT", P="P", PB="PB", Q="Q"))])
+
+
+def spine_instances():
+    instances = [("x1", "tdc_pulse", supplies(CLK="ck", PULSE_N="pn")),
+                 ("x2", "tdc_clock", supplies(PULSE_N="pn", P="P", PB="PB"))]
+    for k in range(SPINE_BINS):
+        chain_in = "IN" if k == 0 else f"c{k}"
+        chain_out = "OUT" if k == SPINE_BINS - 1 else f"c{k + 1}"
+        instances.append((f"x{k + 3}", SPINE_BIN,
+                          supplies(IN=chain_in, P="P", PB="PB", OUT=chain_out, Q=f"s{k + 1}")))
+    return instances
+
+
 # cell: (ports with directions, devices, subcircuit instances)
 def cells(element, bin_element):
+    table = sized_cells(element, bin_element)
+    table.update(fixed_cells())
+    for name, (base, wn, wp, length) in variants().items():
+        table[name] = sized_cells((wn, wp, length), (wn, wp, length))[base]
+    return table
+
+
+def sized_cells(element, bin_element):
     return {
         "dl_buffer": ([("A", "in"), ("Y", "out")], buffer_devices(*element), []),
         "dl_tgate": ([("A", "in"), ("Y", "out")], tgate_devices(*element), []),
         "dl_latch": ([("A", "in"), ("Y", "out")], latch_devices(*element), []),
+        "tdc_bin": bin_cell(bin_devices(*bin_element)),
+        "tdc_bin_buffer": bin_cell(bin_buffer_devices(*bin_element)),
+    }
+
+
+def fixed_cells():
+    return {
         "tdc_latch": ([("D", "in"), ("P", "in"), ("PB", "in"), ("Q", "out")], LATCH, []),
-        "tdc_bin": ([("IN", "in"), ("P", "in"), ("PB", "in"), ("OUT", "out"), ("Q", "out")],
-                    bin_devices(*bin_element),
-                    [("x1", "tdc_latch", {"D": "OUT", "P": "P", "PB": "PB", "Q": "Q", "VDD": "VDD", "VSS": "VSS"})]),
         "tdc_pulse": ([("CLK", "in"), ("PULSE_N", "out")], PULSE, []),
         "tdc_clock": ([("PULSE_N", "in"), ("P", "out"), ("PB", "out")], CLOCK, []),
         "dff": ([("D", "in"), ("CLK", "in"), ("Q", "out")], DFF, []),
+        "launch_path": ([("LAUNCH", "in"), ("OUT", "out")], LAUNCH_PATH,
+                        [("x1", "dff", supplies(D="tb", CLK="lc", Q="tq"))]),
+        "clk_spine": ([("CLK", "in"), ("IN", "in"), ("OUT", "out"), ("P", "out"), ("PB", "out")],
+                      CLK_BUFFER, spine_instances()),
     }
+
+
+def variants():
+    """Characterisation copies: name to (drawn cell, W n, W p, L)."""
+    table = {}
+    for length in LENGTHS:
+        for base in ("dl_buffer", "dl_latch", "dl_tgate"):
+            table[base + suffix(length)] = (base, *LINE_SIZE, length)
+        for base in ("tdc_bin", "tdc_bin_buffer"):
+            table[base + suffix(length)] = (base, *BIN_SIZE, length)
+    return table
 
 
 def fmt(value):
