@@ -1,4 +1,4 @@
-"""The TDC's pulsed sampling latch and its bin."""
+"""The TDC's pulsed sampling latch and the bins on it."""
 
 import math
 import os
@@ -248,14 +248,23 @@ def tdc_bin_devices(wn, wp, length):
     return element + [d for d in tdc_latch_devices() if d not in element]
 
 
-def tdc_bin(wn, wp, length):
-    cell = Row("tdc_bin", tdc_bin_devices(wn, wp, length))
+def draw_bin(name, stages, wn, wp, length):
+    """A bin of `stages` inverters in a chain from IN to OUT, with OUT sampled by the latch."""
+    cell = Row(name, tdc_bin_devices(wn, wp, length))
 
-    # the IN stub left of the gate strap must stay half an li1 space inside the edge
+    # the IN stub left of the first gate strap must stay half an li1 space inside the edge
     column = cell.device_width("n", wn, length, "top")
     x = grid_up(max(P_EDGE, 2 * LI_EDGE + IN_OFFSET - column / 2))
     n, p, gate_x, drain_x = inverter_column(cell, x, wn, wp, length, length)
     in_x = gate_input(cell, gate_x, CHAIN_TRACK, -IN_OFFSET)
+
+    # each further inverter takes the last drain on CHAIN_TRACK
+    for _ in range(stages - 1):
+        x = grid_up(max(n.diff.right, p.diff.right) + DIFF_SPACE)
+        n, p, gate_x, next_drain = inverter_column(cell, x, wn, wp, length, length)
+        stage_x = gate_input(cell, gate_x, CHAIN_TRACK, -IN_OFFSET)
+        track(cell, drain_x, stage_x, CHAIN_TRACK)
+        drain_x = next_drain
 
     pins = draw_latch(cell, max(n.diff.right, p.diff.right) + DIFF_SPACE)
     width = finish(cell, pins["right"])
@@ -267,3 +276,15 @@ def tdc_bin(wn, wp, length):
     cell.port("OUT", width - PAD_HALF, CHAIN_TRACK)
     cell.port("Q", *pins["Q"])
     return cell
+
+
+def tdc_bin(wn, wp, length):
+    return draw_bin("tdc_bin", 1, wn, wp, length)
+
+
+def tdc_bin_buffer_devices(wn, wp, length):
+    return tdc_bin_devices(wn, wp, length)
+
+
+def tdc_bin_buffer(wn, wp, length):
+    return draw_bin("tdc_bin_buffer", 2, wn, wp, length)
