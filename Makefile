@@ -25,12 +25,13 @@ BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))
 LAYOUT_SOURCES := $(wildcard layout/*.py)
 
-.PHONY: views netlists layouts rules signoff test check clean FORCE
+.PHONY: views netlists layouts rules signoff test check characterise models-check clean FORCE
 
 views: netlists layouts
 
 check: views rules
 	signoff run signoff/droop_monitor.toml
+	$(MAKE) models-check
 	$(PYTHON) -m pytest -q tests
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -40,6 +41,19 @@ signoff: views
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the element models: characterise writes the committed data, models-check runs everything
+# again into build/ and holds it to the committed files
+characterise: views
+	weydroopsizer characterise
+	weydroopsizer fit
+
+models-check:
+	weydroopsizer characterise --out build/characterisation
+	weydroopsizer fit --data build/characterisation --models build/models.json \
+	    --report build/fit_report.txt --plots build/plots
+	weydroopsizer compare data/characterisation build/characterisation \
+	    --models data/models.json build/models.json
 
 # our own device rules on every netlist built: element devices lvt at L 0.35 um or more, W 0.42 um
 # or more, no m= on our subcircuits

@@ -1,0 +1,3 @@
+from weydroopsizer.cli import main
+
+raise SystemExit(main())

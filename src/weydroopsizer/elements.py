@@ -1,0 +1,56 @@
+"""The elements of k(V), each characterised on the extracted netlists of its drawn cells."""
+
+import dataclasses
+
+LENGTHS = ("l35", "l50", "l70")
+
+
+@dataclasses.dataclass(frozen=True)
+class Element:
+    name: str
+    kind: str
+    cells: tuple
+    inverting: bool = False
+    # half period of a chain bench, ns: the driver, the element and its load settle within it at
+    # ss, -40 C, 0.9 V (about three and a half of the element's slowest delays and 1.5 ns)
+    settle_ns: int = 0
+
+    @property
+    def length_um(self):
+        tag = self.name.rsplit("_", 1)[-1]
+        return int(tag[1:]) / 100 if tag in LENGTHS else None
+
+
+# chain elements: kind, whether they invert, and the half period at each L
+CHAINS = {
+    "dl_buffer": ("line", False, (5, 7, 10)),
+    "dl_latch": ("line", False, (8, 14, 23)),
+    "dl_tgate": ("line", True, (6, 9, 13)),
+    "tdc_bin": ("bin", True, (5, 5, 8)),
+    "tdc_bin_buffer": ("bin", False, (5, 8, 13)),
+}
+
+
+def _elements():
+    table = []
+    for index, length in enumerate(LENGTHS):
+        for base, (kind, inverting, settle) in CHAINS.items():
+            name = f"{base}_{length}"
+            table.append(Element(name, kind, (name,), inverting, settle[index]))
+    table.append(Element("launch_path", "launch", ("launch_path", "dl_buffer_l35")))
+    table.append(Element("clk_spine", "spine", ("clk_spine",)))
+    table.append(Element("tdc_latch", "aperture", ("tdc_pulse", "tdc_clock", "tdc_bin_l35")))
+    return {element.name: element for element in table}
+
+
+ELEMENTS = _elements()
+
+# what the edge names, and what the delay and energy are, for each kind
+MEANING = {
+    "line": ("input edge", "input to output, 50 % to 50 %", "per input edge"),
+    "bin": ("input edge", "input to output, 50 % to 50 %, latch closed", "per input edge"),
+    "launch": ("OUT edge", "LAUNCH rising to OUT", "per LAUNCH period"),
+    "spine": ("P edge", "CLK rising to P (rise opens, fall closes the latches)", "per CLK period"),
+    "aperture": ("D edge", "aperture a: P falling less D, at which Q resolves either way",
+                 "per sampling pulse in which Q changes, latch and bin"),
+}

@@ -1,0 +1,85 @@
+"""The characterisation held to a second simulation and to a hand calculation."""
+
+import os
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT
+
+from weydroopsizer import data
+
+CHARACTERISATION = os.path.join(ROOT, "data", "characterisation")
+
+
+def committed(element, corner, temperature, vdd, edge):
+    for row in data.read(CHARACTERISATION, element):
+        if (row["corner"], row["temp_c"], row["vdd_v"], row["edge"]) == (corner, temperature, vdd, edge):
+            return row
+    raise AssertionError(f"no {element} row at {corner}, {temperature} C, {vdd} V, {edge}")
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"(\w+)=(-?[0-9.]+(?:[eE][-+]?[0-9]+)?)", text)}
+
+
+@pytest.fixture(scope="module")
+def element_bench():
+    """signoff sim of benches/elements.sp at tt, 27 C, 1.2 V, on the extracted cells."""
+    result = subprocess.run(["signoff", "sim", "signoff/droop_monitor.toml", "elements", "--corner", "tt",
+                             "--at", "temp=27", "--at", "vdd=1.2"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("elements tt"))
+    return figures(line.split(":", 1)[1])
+
+
+@pytest.mark.parametrize("figure, element, edge", [
+    ("buffer_rise_ps", "dl_buffer_l35", "rise"), ("buffer_fall_ps", "dl_buffer_l35", "fall"),
+    ("bin_rise_ps", "tdc_bin_l35", "rise"), ("bin_fall_ps", "tdc_bin_l35", "fall"),
+])
+def test_characterised_delay_matches_signoff_sim(element_bench, figure, element, edge):
+    row = committed(element, "tt", 27, 1.2, edge)
+    assert row["delay_ps"] == pytest.approx(element_bench[figure], rel=0.02)
+
+
+# Hand calculation of the energy that dl_buffer_l35 draws for a rising input at tt, 27 C, 1.2 V:
+# its output Y rises, and the charge comes from the element's own supply. What counts is every
+# capacitance on Y and on the load copy's input A to a node other than the element's own VDD,
+# the Y-to-mid and A-to-mid couplings twice (mid falls as Y rises), the load inverter's gate
+# area at Cox, and the element's nfet drain junction at its zero-bias area capacitance.
+COX_FF_PER_UM2 = 3.9 * 8.854e-3 / 4.148e-3   # eps0 in fF/um, toxe 4.148 nm
+CJ_FF_PER_UM2 = 1.21                        # nfet_01v8_lvt cjs
+CJSW_FF_PER_UM = 0.0323                     # nfet_01v8_lvt cjsws
+
+
+def extracted_caps(path):
+    caps = []
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].startswith("Cw"):
+                caps.append((words[1], words[2], float(words[3]) * 1e15))
+    return caps
+
+
+def on(caps, net, exclude):
+    total = 0.0
+    for a, b, value in caps:
+        if net in (a, b):
+            other = b if a == net else a
+            if other not in exclude:
+                total += 2 * value if other == "mid" else value
+    return total
+
+
+def test_energy_is_c_v_squared_of_the_extracted_cell():
+    caps = extracted_caps(os.path.join(ROOT, "build", "extracted", "dl_buffer_l35.spice"))
+    wiring = on(caps, "Y", exclude={"VDD"}) + on(caps, "A", exclude=set())
+    gates = COX_FF_PER_UM2 * (0.42 + 1.0) * 0.35
+    junction = CJ_FF_PER_UM2 * 0.1218 + CJSW_FF_PER_UM * 1.42
+    hand = (wiring + gates + junction) * 1.2 ** 2
+    simulated = committed("dl_buffer_l35", "tt", 27, 1.2, "rise")["energy_fj"]
+    assert 4.0 < hand < 12.0, hand
+    assert simulated == pytest.approx(hand, rel=0.3)

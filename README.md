@@ -7,9 +7,10 @@ and two drawn blocks prove it: the sensor, and a dual-port 16 x 8 register file 
 codes and high and low watermarks. The specification table is
 `signoff/droop_monitor.limits.toml`, a locked copy that is never edited here.
 
-The work so far is the leaf cells that every block stands on. The sizing tool and the blocks
-come next, and `signoff/pending` lists everything of the specification that is not built or
-not met yet.
+The work so far is the leaf cells that every block stands on, and the first two steps of the
+sizing tool: characterisation of every element of the sensor on its extracted netlist, and the
+delay models fitted to it. The size step and the blocks come next, and `signoff/pending` lists
+everything of the specification that is not built or not met yet.
 
 | cell | contents |
 |---|---|
@@ -21,6 +22,10 @@ not met yet.
 | `tdc_pulse` | root of the sampling-clock spine: the sampling pulse, as PULSE_N, from CLK |
 | `tdc_clock` | one spine stage: P and PB for eight bins from PULSE_N |
 | `dff` | rising-edge D flop for registers and the launch path's toggle |
+| `tdc_bin_buffer` | a TDC bin whose element is a buffer, with its own `tdc_latch` |
+| `launch_path` | LAUNCH's input buffer and the toggle that launches one edge a period |
+| `clk_spine` | CLK's input buffer, `tdc_pulse` and one `tdc_clock` driving eight bins |
+| `dl_*_l35`, `_l50`, `_l70`; `tdc_bin*_l35`, `_l50`, `_l70` | the line elements and bins at fixed W and each L the size step may choose, for characterisation |
 
 Sizes and the reasons for them are in `doc/cells.md`.
 
@@ -35,11 +40,27 @@ The project needs these tools on PATH, with the SKY130 kit (sky130A) under `$PDK
   (netlists), ngspice (benches), KLayout.
 
 Python packages are listed in `requirements.txt` (klayout for the layout scripts and pytest for
-the tests):
+the tests). The sizing tool is the package `weydroopsizer` in `src/`, which uses NumPy, SciPy and
+matplotlib:
 
     python3 -m venv build/venv
     build/venv/bin/pip install -r requirements.txt
+    build/venv/bin/pip install .
     export PATH=$PWD/build/venv/bin:$PATH
+
+## The sizing tool
+
+`weydroopsizer` runs from the project's root, and each subcommand has `--help`.
+
+| command | reads | writes |
+|---|---|---|
+| `weydroopsizer characterise` | the extracted netlists of the element cells (it runs `signoff extract` first) | `data/characterisation/ELEMENT.csv`: rise and fall delay, energy per transition and leakage, VDD 0.9 to 1.6 V, tt ss ff, -40 27 125 C |
+| `weydroopsizer fit` | the characterisation | `data/models.json` (t = k V / (V - Vt)^a for each element, corner, temperature and edge, with its worst residual from 1.0 to 1.5 V), `data/fit_report.txt`, `data/plots/ELEMENT.png` |
+| `weydroopsizer compare` | two characterisations and two model files | the differences past 0.5 % |
+
+`make characterise` builds the views and writes the committed data again. The files in `data/`
+are generated, and say so. What each element is and how it is simulated is in
+`doc/characterisation.md`.
 
 ## Build and test
 
@@ -48,7 +69,8 @@ the tests):
 builds every view (`make views`: schematics and netlists with xschem, devices with Magic's
 generator, layouts with the KLayout scripts in `layout/`, all into `build/`), holds every netlist
 to the project's device rules (`make rules`), runs `signoff run signoff/droop_monitor.toml`
-whole, runs the tests with pytest, and prints `signoff/pending`. `.ci/run` installs what CI
+whole, characterises every element again and fits it into `build/` and holds both to the
+committed files (`make models-check`), runs the tests with pytest, and prints `signoff/pending`. `.ci/run` installs what CI
 needs and calls `make check`. The measured time of each step is in `doc/ci_budget.md`.
 
 The device rules (`cells/device_rules.py`) are ours, not signoff's. Every MOSFET must be at
@@ -73,6 +95,7 @@ sizes, and sign-off checks that they equal the ones just built.
 | `benches/cells.sp` | loaded delays, CLK to Q and leakage of the leaf cells | none; run by hand with `signoff sim` |
 | `benches/cell_current.sp` | bin and dff supply current, sampling-latch errors (counted by `benches/latch_check.py`), bin delay with the latch open and closed | the project's own bin_current, dff_current, latch_errors, latch_checks, bin_open_closed |
 | `benches/latch_timing.sp` | latch and dff D to Q, CLK to Q, set-up and hold | none; run by hand with `signoff sim` |
+| `benches/elements.sp` | delays of `dl_buffer_l35` and `tdc_bin_l35` as the tool characterises them | none; `tests/test_characterisation_check.py` runs it with `signoff sim` and holds the characterisation to it |
 
 ## Layout
 
@@ -85,6 +108,8 @@ sizes, and sign-off checks that they equal the ones just built.
 | `layout/latch.py` | the sampling latch and the TDC bin |
 | `layout/spine.py` | the pulse generator and the spine stage |
 | `layout/flop.py` | the dff |
+| `layout/launch.py` | the launch path |
+| `layout/sample.py` | the sample path |
 | `layout/assemble.py` | command line: one cell's layout, or its device list |
 
 Design notes and reviews are in `doc/`.

@@ -45,9 +45,15 @@ y = 2.885 um, so bins and spine stages abut into a row.
 | `tdc_pulse` | 14 devices, table below | 9.66 um | 72.7 um2 |
 | `tdc_clock` | 3 inverters, table below | 3.68 um | 27.7 um2 |
 | `dff` | 18 devices, table below | 8.74 um | 65.8 um2 |
+| `tdc_bin_buffer` | 2 inverters Wn/Wp 0.5/1.0, L 0.35, and `tdc_latch` | 6.90 um | 52.0 um2 |
+| `launch_path` | LAUNCH buffer, `dff` as a toggle, feedback and output inverters | 13.34 um | 100.5 um2 |
+| `clk_spine` | CLK buffer, `tdc_pulse`, 4 bins, `tdc_clock`, 4 bins | 60.26 um | 453.8 um2 |
 
 The signoff area counts the implant and well overhang of the rails, so it is a little more than
-width times row height. The line elements and the bin's inverter take W and L from the command
+width times row height. The cells that the tool characterises are described in
+`doc/characterisation.md`: `launch_path`, `clk_spine`, and copies of the line elements and bins at
+fixed W and at L of 0.35, 0.5 and 0.7 um (`dl_buffer_l50`, `tdc_bin_buffer_l70` and so on), which
+are the same drawings under their own names. The line elements and the bin's inverter take W and L from the command
 line (`make views ELEMENT_WN=... BIN_WP=...`), because the size step will choose them. The line
 elements have been checked at 0.42/1.0/0.35, 1.0/2.0/0.7 and 0.42/0.42/0.5 (Wn/Wp/L, um), and the
 bin at 0.5/1.0/0.35, 0.64/1.28/0.35, 1.0/2.0/0.35, 1.0/2.0/0.7 and 0.42/0.42/0.5. The bin is
