@@ -21,8 +21,8 @@ single devices and small chains, which are not kept in the project; the rest are
 from the plan's numbers.
 
 None of the nine rows is covered in full yet. Every covering test or run belongs to a block, a
-bench or a step of the tool that is not built, and the last column says which. Three rows (O3,
-B1 and B4) are covered in part by what exists now, and the column says how far.
+bench or a step of the tool that is not built, and the last column says which. Four rows (O2,
+O3, B1 and B4) are covered in part by what exists now, and the column says how far.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,10 @@ B1 and B4) are covered in part by what exists now, and the column says how far.
        characterised as elements with rising and falling edges apart, and they enter k(V).
        The specification gained the row polarity_split (at most 1 bin).
      - The prediction and polarity_split rows at every pair.
-     - Waits for the characterisation of launch_path, clk_spine and the aperture, and for
-       ``vsweep``.
+     - In part: ``launch_path``, ``clk_spine`` and the aperture of ``tdc_latch`` are drawn,
+       signed off and characterised with both edges apart (doc/characterisation.md). At ss,
+       -40 C the launch path's rise and fall now differ by 0.73 ns at 1.0 V. Waits for the size
+       step and for ``vsweep``.
    * - O3, L2, B2
      - Logic on standard-threshold devices cannot meet the 10 ns period at ss, -40 C, 1.0 V.
      - FO4 is 1.39 ns there (sim), a flop's clock-to-Q about 2.7 ns and a mux level 2 to
@@ -127,8 +129,9 @@ B1 and B4) are covered in part by what exists now, and the column says how far.
      - Size-step pytest of the gap. ``vsweep`` at ss.
      - In part: the drawn bin on its sampling latch, with the inverter at 0.5/1.0 um, has a
        mean loaded delay of 374 ps at ss -40 C and 367 ps at ss 125 C, 1.0 V, and at
-       1.0/2.0 um 261 and 266 ps (``cell_current`` bench, doc/cells.md). Waits for the
-       characterisation, the size step's gap test and ``vsweep`` at ss.
+       1.0/2.0 um 261 and 266 ps (``cell_current`` bench, doc/cells.md). Inverter and
+       buffer bins are characterised with their latch and route at L 0.35, 0.5 and 0.7 um
+       (doc/characterisation.md). Waits for the size step's gap test and ``vsweep`` at ss.
    * - B4
      - The sign-off run as planned cannot end within 60 minutes.
      - About 336 CPU minutes of benches before extraction (``vsweep`` 121, ``rfpattern``

@@ -181,5 +181,5 @@ def plot(directory, name, models, out):
     axes[1].legend(fontsize=7, ncol=3)
     figure.tight_layout()
     os.makedirs(out, exist_ok=True)
-    figure.savefig(os.path.join(out, name + ".png"), dpi=64, metadata={"Software": None})
+    figure.savefig(os.path.join(out, name + ".png"), dpi=64, metadata={"Software": "weydroopsizer fit"})
     plt.close(figure)
