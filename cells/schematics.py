@@ -90,13 +90,17 @@ CLOCK = [
 ]
 
 
-def buffer_devices(wn, wp, length):
+def two_inverters(source, middle, out, wn, wp, n_length, p_length):
     return [
-        ("MN1", "n", "mid", "A", "VSS", wn, length),
-        ("MP1", "p", "mid", "A", "VDD", wp, length),
-        ("MN2", "n", "Y", "mid", "VSS", wn, length),
-        ("MP2", "p", "Y", "mid", "VDD", wp, length),
+        ("MN1", "n", middle, source, "VSS", wn, n_length),
+        ("MP1", "p", middle, source, "VDD", wp, p_length),
+        ("MN2", "n", out, middle, "VSS", wn, n_length),
+        ("MP2", "p", out, middle, "VDD", wp, p_length),
     ]
+
+
+def buffer_devices(wn, wp, length):
+    return two_inverters("A", "mid", "Y", wn, wp, length, length)
 
 
 def tgate_devices(wn, wp, length):
@@ -130,21 +134,17 @@ def bin_devices(wn, wp, length):
 
 
 def bin_buffer_devices(wn, wp, length):
-    return [
-        ("MN1", "n", "mid", "IN", "VSS", wn, length),
-        ("MP1", "p", "mid", "IN", "VDD", wp, length),
-        ("MN2", "n", "OUT", "mid", "VSS", wn, length),
-        ("MP2", "p", "OUT", "mid", "VDD", wp, length),
-    ]
+    return two_inverters("IN", "mid", "OUT", wn, wp, length, length)
+
+
+def input_buffer(source, middle, out):
+    """An lvt buffer for a clock arriving from outside the sensor."""
+    return two_inverters(source, middle, out, 0.42, 0.84, 0.15, 0.35)
 
 
 # launch_path: LAUNCH's input buffer clocks a dff that toggles through tb. OUT is buffered from
 # tb, so that the line sees the same driver on both edges rather than the dff's slow Q pfet.
-LAUNCH_PATH = [
-    ("MN1", "n", "lb", "LAUNCH", "VSS", 0.42, 0.15),
-    ("MP1", "p", "lb", "LAUNCH", "VDD", 0.84, 0.35),
-    ("MN2", "n", "lc", "lb", "VSS", 0.42, 0.15),
-    ("MP2", "p", "lc", "lb", "VDD", 0.84, 0.35),
+LAUNCH_PATH = input_buffer("LAUNCH", "lb", "lc") + [
     ("MN3", "n", "tb", "tq", "VSS", 0.42, 0.15),
     ("MP3", "p", "tb", "tq", "VDD", 0.84, 0.35),
     ("MN4", "n", "OUT", "tb", "VSS", 0.42, 0.15),
@@ -152,12 +152,7 @@ LAUNCH_PATH = [
 ]
 
 # clk_spine: CLK's input buffer ahead of tdc_pulse
-CLK_BUFFER = [
-    ("MN1", "n", "cb", "CLK", "VSS", 0.42, 0.15),
-    ("MP1", "p", "cb", "CLK", "VDD", 0.84, 0.35),
-    ("MN2", "n", "ck", "cb", "VSS", 0.42, 0.15),
-    ("MP2", "p", "ck", "cb", "VDD", 0.84, 0.35),
-]
+CLK_BUFFER = input_buffer("CLK", "cb", "ck")
 
 # characterisation copies of the line and bin elements, at fixed W and each L the size step
 # may choose
