@@ -113,8 +113,8 @@ def test_an_unknown_corner_is_refused(tmp_path, capsys):
 def test_corner_headers_follow_the_specification():
     table = corners.read_corners()
     assert table == {"tt": ("tt", "nom", "nom"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
-    text = corners.header(*table["ss"], "/kit")
-    assert "/kit/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice" in text
+    text = corners.header(*table["ss"], "pdk")
+    assert ".include pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ss.spice" in text
     assert "rescap/res_high__cap_high__lin.spice" in text
 
 
@@ -132,3 +132,10 @@ def test_written_files_read_back(tmp_path):
     again = data.read(str(tmp_path), "dl_buffer_l35")
     assert [data.row_key(row) for row in again] == [data.row_key(row) for row in rows]
     assert again[1]["delay_ps"] == pytest.approx(370.0)
+
+
+def test_a_job_count_under_one_is_refused(tmp_path):
+    with pytest.raises(SystemExit) as exit_code:
+        cli.main(["characterise", "--jobs", "0", "--out", str(tmp_path / "out")])
+    assert exit_code.value.code == 2
+    assert not (tmp_path / "out").exists()

@@ -14,6 +14,13 @@ PLOTS = os.path.join("data", "plots")
 REPORT = os.path.join("data", "fit_report.txt")
 
 
+def positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"{text} is not a positive count")
+    return value
+
+
 def add_characterise(commands):
     parser = commands.add_parser(
         "characterise", help="simulate every element over supply, corner and temperature",
@@ -28,8 +35,8 @@ def add_characterise(commands):
                         help="corners of the specification to run (default: all)")
     parser.add_argument("--temperatures", nargs="+", type=int, default=list(corners.TEMPERATURES),
                         metavar="C", help="temperatures in C (default: -40 27 125)")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
-                        help="ngspice runs at once (default: the core count)")
+    parser.add_argument("--jobs", type=positive, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once (default: the cores this process may use)")
     parser.add_argument("--out", default=DATA, help=f"folder of the CSV files (default: {DATA})")
     parser.add_argument("--config", default="signoff/droop_monitor.toml",
                         help="configuration that signoff extract reads")
