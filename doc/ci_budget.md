@@ -1,10 +1,36 @@
 # CI budget
 
 CI must end within 60 minutes, and the plan's target for the whole sign-off run is 45 minutes
-(the plan, section CI time). Today CI builds and signs off the eight leaf cells and runs one
-bench, `cell_current`, 27 times, so it takes under three minutes on 8 cores. This table is
-renewed by every issue that adds a bench or a block, with the seconds measured on the extracted
-netlists.
+(the plan, section CI time). Today CI builds and signs off 26 cells, runs one bench,
+`cell_current`, 27 times, and characterises every element again for `make models-check`. This
+document is renewed by every issue that adds a bench or a block, with the seconds measured on
+the extracted netlists.
+
+## Characterisation
+
+`make check` reruns the whole characterisation, 162 ngspice processes (18 elements, 3 corners,
+3 temperatures, 15 supplies each), then the fit, and compares both with the committed files. The
+full rerun fits the budget, so no subset is chosen. The wall time of the characterisation alone,
+on this machine (8 cores as `nproc` reports them, AMD EPYC), from the project's root after
+`make views`:
+
+| command | jobs | seconds |
+|---|---|---|
+| `/usr/bin/time -f %e weydroopsizer characterise --jobs 8` | 8 | 176.2 |
+| `/usr/bin/time -f %e weydroopsizer characterise --jobs 2 --no-extract --out build/char2 --runs build/characterise2` | 2 | 681.6 |
+
+The first is the run that wrote the committed data (commit 51dd22f's decks), and the second,
+made later on the same decks, gave the same values within 0.5 % by `weydroopsizer compare`. The
+nine aperture searches are the longest runs, about a minute each, and start first.
+
+The whole of `.ci/run` on commit daed82c, in a fresh clone with a copy of the shared folder
+beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 355.8 s
+(`/usr/bin/time -f %e bash .ci/run`), of which the characterisation in `make models-check` took
+159 s by its own progress lines and sign-off's spec check 129 s.
+
+The goal of 3 minutes on 8 cores is met. On the 2 cores that the workplace's machine note gives,
+the rerun would add about 11 minutes to CI, and with the `cell_current` runs (about 8 minutes
+there) CI would still end within 25 minutes.
 
 ## The cell_current bench
 
