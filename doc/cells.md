@@ -31,7 +31,10 @@ The TDC cells and the dff bend two of these habits to save wiring. Neighbouring 
 diffusion in chains where they can, and their pfets sit lower than 4.0 um (3.41 um in
 `tdc_latch`), which shortens everything that crosses the channel. Every TDC cell carries P and
 PB on met1 tracks across its whole width at y = 0.825 and 6.28 um, and the chain's signal at
-y = 2.885 um, so bins and spine stages abut into a row.
+y = 2.885 um, so bins and spine stages abut into a row. `clk_spine` is the first such row: the
+CLK buffer, `tdc_pulse`, four bins, `tdc_clock` and four more bins, placed edge to edge, with
+PULSE_N carried to `tdc_clock` on met2 over the first four bins. It passes drc, lvs and pex as one
+cell.
 
 ## Sizes
 
