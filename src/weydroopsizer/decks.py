@@ -17,8 +17,8 @@ HOLDING = 6
 BRACKET = 480e-12
 WIDE_RUNS = 12
 NARROW_RUNS = 9
-# The searches run with a 50 ps time step, which moved the aperture by 2 ps at most against
-# 10 ps (tt, 27 C, 0.9 to 1.1 V) and took a third of the time.
+# The searches run with a 50 ps time step, which moved the aperture by 3.3 ps at most against
+# 10 ps (tt, -40 C, 0.9 to 1.15 V) and took a third of the time.
 SEARCH_STEP = "50p"
 
 
@@ -110,8 +110,9 @@ def chain(element):
 
 PERIOD = 20
 # 20 ps steps moved the sample path's delays and energy by under 0.05 % against 10 ps (tt, 27 C,
-# 1.0 and 1.2 V) and took two thirds of the time
-PATH_STEP = "20p"
+# 1.0 and 1.2 V) and took two thirds of the time. The launch path keeps 10 ps: 20 ps moved its
+# delays by up to 0.4 % and its energy by up to 0.9 %.
+SPINE_STEP = "20p"
 
 
 def clock(source):
@@ -138,7 +139,7 @@ def launch(element):
             f"x3 o2 o3 vdd 0 {load}"]
 
     def block(index):
-        lines = [clock("vin"), f"tran {PATH_STEP} {3 * PERIOD + 1}n", "let half = $v / 2"]
+        lines = [clock("vin"), f"tran 10p {3 * PERIOD + 1}n", "let half = $v / 2"]
         for name, start in (("a", PERIOD + 0.95), ("b", 2 * PERIOD + 0.95)):
             lines += [
                 f"meas tran d_{name} trig v(launch) val=$&half td={start}n rise=1 "
@@ -167,7 +168,7 @@ def spine(element):
 
     def block(index):
         start = 0.95
-        lines = [clock("vclk"), f"tran {PATH_STEP} {PERIOD + 1}n", "let half = $v / 2",
+        lines = [clock("vclk"), f"tran {SPINE_STEP} {PERIOD + 1}n", "let half = $v / 2",
                  f"meas tran d_open trig v(clk) val=$&half td={start}n rise=1 "
                  f"targ v(p) val=$&half td={start}n rise=1",
                  f"meas tran d_close trig v(clk) val=$&half td={start}n rise=1 "
