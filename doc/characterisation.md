@@ -78,7 +78,7 @@ command with the element, corner and temperature named, and no file is written.
 
 ## Results
 
-The committed data, made by `weydroopsizer characterise` on the cells of commit 51dd22f (rise and
+The committed data, made by `weydroopsizer characterise` on commit c9a5369 (rise and
 fall as the edge column names them, energy at tt, 27 C, 1.2 V, leakage at ff, 125 C, 1.2 V):
 
 | element | tt 27 C 1.2 V rise/fall | ss -40 C 1.0 V rise/fall | ff -40 C 1.5 V rise/fall | energy tt 27 C 1.2 V rise/fall | leakage ff 125 C 1.2 V rise/fall |
@@ -98,7 +98,7 @@ fall as the edge column names them, energy at tt, 27 C, 1.2 V, leakage at ff, 12
 | `tdc_bin_buffer_l35` | 335/325 ps | 656/613 ps | 175/169 ps | 11.9/13.1 fJ | 736/736 nA |
 | `tdc_bin_buffer_l50` | 580/554 ps | 1149/1039 ps | 287/275 ps | 14.0/15.2 fJ | 219/218 nA |
 | `tdc_bin_buffer_l70` | 974/929 ps | 1977/1770 ps | 476/456 ps | 16.8/18.0 fJ | 114/113 nA |
-| `launch_path` | 1511/1238 ps | 4205/3475 ps | 705/578 ps | 70.0/56.7 fJ | 1434/1527 nA |
+| `launch_path` | 1511/1238 ps | 4207/3477 ps | 705/578 ps | 70.1/56.9 fJ | 1434/1527 nA |
 | `clk_spine` | 868/1902 ps | 2024/4415 ps | 456/939 ps | 169.4/169.4 fJ | 6138/6138 nA |
 | `tdc_latch` | 308/293 ps | 791/865 ps | 122/143 ps | 11.2/9.8 fJ | 187/738 nA |
 
