@@ -110,6 +110,32 @@ class Drawing:
     def write(self, path):
         self.layout.write(path)
 
+    # other drawn cells as subcells
+
+    def adopt(self, other):
+        """Copy another drawing's cell tree into this layout and return the copy of its top
+        cell. A cell whose name is already here is taken as it is: generated devices are named
+        after their parameters, and a cell placed twice is copied once."""
+        def copy(source):
+            existing = self.layout.cell(source.name)
+            if existing is not None:
+                return existing
+            target = self.layout.create_cell(source.name)
+            origin = source.layout()
+            for index in origin.layer_indexes():
+                target.shapes(self.layout.layer(origin.get_info(index))).insert(source.shapes(index))
+            for instance in source.each_inst():
+                array = instance.cell_inst.dup()
+                array.cell_index = copy(instance.cell).cell_index()
+                target.insert(array)
+            return target
+        return copy(other.cell)
+
+    def labels(self, x=0.0):
+        """Port positions of this drawing by name, in um, for the cell placed at x."""
+        texts = self.cell.shapes(self.layer(MET1_LABEL)).each()
+        return {t.text_string: (t.text_pos.x * DBU + x, t.text_pos.y * DBU) for t in texts if t.is_text()}
+
 
 def _top_name(path):
     layout = db.Layout()

@@ -9,7 +9,7 @@ import klayout.db as db  # noqa: E402
 
 import flop  # noqa: E402
 from flop import contact, track  # noqa: E402
-from kit import MET1_LABEL, MET2, um  # noqa: E402
+from kit import MET2, um  # noqa: E402
 from row import ROW_HEIGHT, Row, snap_width  # noqa: E402
 from schematics import LAUNCH_PATH  # noqa: E402
 from spine import Column, devices_of, share_supplies  # noqa: E402
@@ -46,46 +46,6 @@ def launch_path_devices(wn=None, wp=None, length=None):
     return own + [d for d in flop.dff_devices() if d not in own]
 
 
-def labels(drawing):
-    """Port positions of a drawing, from its met1 labels."""
-    layer = drawing.layout.find_layer(*MET1_LABEL)
-    found = {}
-    for shape in drawing.cell.shapes(layer).each():
-        if shape.is_text():
-            text = shape.text
-            found[text.string] = (text.x * drawing.layout.dbu, text.y * drawing.layout.dbu)
-    return found
-
-
-def adopt(drawing, source):
-    """Copy a drawing's cell tree into another's layout and return the copy of its top cell.
-    Device cells that the target has already read are shared, as their generated names are
-    hashes of their parameters; a second copy under the same name would break the GDS."""
-    target = drawing.layout
-    copies = {}
-
-    def copy(cell):
-        if cell.cell_index() in copies:
-            return copies[cell.cell_index()]
-        existing = target.cell(cell.name)
-        if existing is not None and cell.is_leaf():
-            copies[cell.cell_index()] = existing
-            return existing
-        if existing is not None:
-            raise RuntimeError(f"{drawing.cell.name}: a cell named {cell.name} is already drawn")
-        new = target.create_cell(cell.name)
-        copies[cell.cell_index()] = new
-        for index in source.layout.layer_indexes():
-            new.shapes(target.layer(source.layout.get_info(index))).insert(cell.shapes(index))
-        for instance in cell.each_inst():
-            array = instance.cell_inst.dup()
-            array.cell_index = copy(instance.cell).cell_index()
-            new.insert(array)
-        return new
-
-    return copy(source.cell)
-
-
 def columns_from(cell, specs, li_left, diff_left):
     """Draw a pair of columns with nothing of theirs left of the given li1 and diffusion edges."""
     columns = [Column(cell, LAUNCH_PATH, n, p, riser=True, **options) for n, p, options in specs]
@@ -102,7 +62,7 @@ def columns_from(cell, specs, li_left, diff_left):
 def launch_path(wn=None, wp=None, length=None):
     cell = Row("launch_path", launch_path_devices())
     dff = flop.dff()
-    pins = labels(dff)
+    pins = dff.labels()
 
     # input buffer, then the dff on the site grid, then the toggle and output inverters
     first, second = columns_from(cell, INPUT_COLUMNS, LI_EDGE, P_EDGE)
@@ -116,7 +76,7 @@ def launch_path(wn=None, wp=None, length=None):
     # The frame runs across the dff too. Both sit on the site grid, so its rails, taps and
     # contacts fall exactly on the dff's own.
     cell.frame(width)
-    dff_cell = adopt(cell, dff)
+    dff_cell = cell.adopt(dff)
     cell.cell.insert(db.CellInstArray(dff_cell.cell_index(), db.Trans(um(dff_x), 0)))
 
     def at(name):

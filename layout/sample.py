@@ -10,7 +10,7 @@ import klayout.db as db  # noqa: E402
 import latch  # noqa: E402
 import spine  # noqa: E402
 from flop import contact, track  # noqa: E402
-from kit import DBU, M2_WIDTH, MET1_LABEL, MET2, um  # noqa: E402
+from kit import M2_WIDTH, MET2, um  # noqa: E402
 from row import ROW_HEIGHT, Row  # noqa: E402
 from schematics import CLK_BUFFER, SPINE_BIN, SPINE_BINS, variants  # noqa: E402
 
@@ -32,32 +32,6 @@ def clk_spine_devices(wn=None, wp=None, length=None):
         if device not in devices:
             devices.append(device)
     return devices
-
-
-# subcells
-
-def adopt(layout, source):
-    """Copy a cell and the cells below it into layout. A cell whose name is already there is
-    taken as it is; the generated devices are named after their parameters, so the subcells
-    share them."""
-    existing = layout.cell(source.name)
-    if existing is not None:
-        return existing
-    target = layout.create_cell(source.name)
-    origin = source.layout()
-    for index in origin.layer_indexes():
-        target.shapes(layout.layer(origin.get_info(index))).insert(source.shapes(index))
-    for instance in source.each_inst():
-        array = instance.cell_inst.dup()
-        array.cell_index = adopt(layout, instance.cell).cell_index()
-        target.insert(array)
-    return target
-
-
-def pins(drawing, x):
-    """A drawn cell's met1 port labels by name, in um, for the cell placed at x."""
-    texts = drawing.cell.shapes(drawing.layer(MET1_LABEL)).each()
-    return {t.text_string: (t.text_pos.x * DBU + x, t.text_pos.y * DBU) for t in texts if t.is_text()}
 
 
 def clk_spine(wn=None, wp=None, length=None):
@@ -83,9 +57,9 @@ def clk_spine(wn=None, wp=None, length=None):
     order = [pulse] + [bin_cell] * CLOCK_AFTER + [clock] + [bin_cell] * (SPINE_BINS - CLOCK_AFTER)
     placed = []
     for drawing in order:
-        child = adopt(cell.layout, drawing.cell)
+        child = cell.adopt(drawing)
         cell.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(width), 0)))
-        placed.append(pins(drawing, width))
+        placed.append(drawing.labels(width))
         width += drawing.width
     pulse, clock = placed[0], placed[1 + CLOCK_AFTER]
     bins = placed[1:1 + CLOCK_AFTER] + placed[2 + CLOCK_AFTER:]
