@@ -16,21 +16,22 @@ on this machine (8 cores as `nproc` reports them, AMD EPYC), from the project's 
 
 | command | jobs | seconds |
 |---|---|---|
-| `/usr/bin/time -f %e weydroopsizer characterise --jobs 8` | 8 | 176.2 |
-| `/usr/bin/time -f %e weydroopsizer characterise --jobs 2 --no-extract --out build/char2 --runs build/characterise2` | 2 | 681.6 |
+| `/usr/bin/time -f %e weydroopsizer characterise --jobs 8` | 8 | 166.6 |
+| `/usr/bin/time -f %e weydroopsizer characterise --jobs 2 --no-extract --out build/char2 --runs build/characterise2` | 2 | 608.8 |
 
-The first is the run that wrote the committed data (commit 51dd22f's decks), and the second,
-made later on the same decks, gave the same values within 0.5 % by `weydroopsizer compare`. The
+Both ran on commit c9a5369's decks. The first wrote the committed data, and the second gave the
+same values within 0.5 % by `weydroopsizer compare`. The
 nine aperture searches are the longest runs, about a minute each, and start first.
 
-The whole of `.ci/run` on commit daed82c, in a fresh clone with a copy of the shared folder
+The whole of `.ci/run` on commit daed82c (whose launch-path runs took 20 ps steps, since set back
+to 10 ps), in a fresh clone with a copy of the shared folder
 beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 355.8 s
 (`/usr/bin/time -f %e bash .ci/run`), of which the characterisation in `make models-check` took
 159 s by its own progress lines and sign-off's spec check 129 s.
 
 The goal of 3 minutes on 8 cores is met. On the 2 cores that the workplace's machine note gives,
-the rerun would add about 11 minutes to CI, and with the `cell_current` runs (about 8 minutes
-there) CI would take about 22 minutes by these figures.
+the rerun would add about 10 minutes to CI, and with the `cell_current` runs (about 8 minutes
+there) CI would take about 21 minutes by these figures.
 
 ## The cell_current bench
 
