@@ -83,3 +83,32 @@ def test_energy_is_c_v_squared_of_the_extracted_cell():
     simulated = committed("dl_buffer_l35", "tt", 27, 1.2, "rise")["energy_fj"]
     assert 4.0 < hand < 12.0, hand
     assert simulated == pytest.approx(hand, rel=0.3)
+
+
+def test_aperture_holds_in_a_second_simulation():
+    """benches/aperture.sp puts D 10 ps before and after the committed aperture at tt, 27 C,
+    1.2 V: the latch must take the early edge and miss the late one, on both edges. The two
+    edges' apertures differ by 15 ps, so swapping them fails."""
+    rise = committed("tdc_latch", "tt", 27, 1.2, "rise")["delay_ps"]
+    fall = committed("tdc_latch", "tt", 27, 1.2, "fall")["delay_ps"]
+    result = subprocess.run(["signoff", "sim", "signoff/droop_monitor.toml", "aperture", "--corner", "tt",
+                             "--at", "temp=27", "--at", "vdd=1.2", "--at", f"a_rise={rise * 1e-12:.5g}",
+                             "--at", f"a_fall={fall * 1e-12:.5g}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith("aperture tt"))
+    found = figures(line.split(":", 1)[1])
+    assert (found["rise_early"], found["rise_late"]) == (1, 0)
+    assert (found["fall_early"], found["fall_late"]) == (1, 0)
+
+
+# A buffer always has one of its two 1.0 um pfets off, and the plan's leakage and drive table
+# puts an lvt pfet of L 0.35 um at 0.67 uA per um off at ff, 125 C, 1.2 V; its 0.42 um nfets add
+# under 1 nA.
+PFET_OFF_NA_PER_UM = 670
+
+
+def test_leakage_is_one_off_pfet_of_the_buffer():
+    for edge in ("rise", "fall"):
+        leakage = committed("dl_buffer_l35", "ff", 125, 1.2, edge)["leakage_na"]
+        assert leakage == pytest.approx(PFET_OFF_NA_PER_UM * 1.0, rel=0.1)

@@ -96,6 +96,7 @@ sizes, and sign-off checks that they equal the ones just built.
 | `benches/cell_current.sp` | bin and dff supply current, sampling-latch errors (counted by `benches/latch_check.py`), bin delay with the latch open and closed | the project's own bin_current, dff_current, latch_errors, latch_checks, bin_open_closed |
 | `benches/latch_timing.sp` | latch and dff D to Q, CLK to Q, set-up and hold | none; run by hand with `signoff sim` |
 | `benches/elements.sp` | delays of `dl_buffer_l35` and `tdc_bin_l35` as the tool characterises them | none; `tests/test_characterisation_check.py` runs it with `signoff sim` and holds the characterisation to it |
+| `benches/aperture.sp` | whether the sampling latch takes D 10 ps either side of a given aperture | none; run by the same test with the committed apertures |
 
 ## Layout
 

@@ -130,7 +130,16 @@ delays to it within 2 %: `dl_buffer_l35` 266.83/266.52 ps against 266.83/266.52 
 and `tdc_bin_l35` 205.37/189.59 ps against 205.57/189.45 ps. The bin's two edges differ by 8 %,
 so a swapped edge would fail.
 
-The same test works out the energy of `dl_buffer_l35` for a rising input at tt, 27 C, 1.2 V by
+`benches/aperture.sp`, run the same way with the committed apertures given as parameters, puts
+the sampling bin's D 10 ps before and 10 ps after them, one edge in a run: the latch takes the
+early edge and misses the late one on both edges (308 ps rising and 293 ps falling, so a swapped
+pair would fail).
+
+A buffer always has one of its 1.0 um pfets off, which the plan's leakage and drive table puts at
+0.67 uA at ff, 125 C, 1.2 V; `dl_buffer_l35` leaks 672 nA there in both states, and the test
+allows 10 %.
+
+The same test file works out the energy of `dl_buffer_l35` for a rising input at tt, 27 C, 1.2 V by
 hand: the output and the load's input carry 1.52 fF of extracted wiring (couplings to the falling
 node mid counted twice, and the element's own VDD not at all), the load inverter's gates 4.14 fF
 at Cox = 8.33 fF/um2 (toxe 4.148 nm), and the nfet drain 0.19 fF at zero bias. That is 5.85 fF, or
