@@ -20,14 +20,13 @@ on this machine (8 cores as `nproc` reports them, AMD EPYC), from the project's 
 | `/usr/bin/time -f %e weydroopsizer characterise --jobs 2 --no-extract --out build/char2 --runs build/characterise2` | 2 | 608.8 |
 
 Both ran on commit c9a5369's decks. The first wrote the committed data, and the second gave the
-same values within 0.5 % by `weydroopsizer compare`. The
-nine aperture searches are the longest runs, about a minute each, and start first.
+same values within 0.5 % by `weydroopsizer compare`. The nine aperture searches are the longest
+runs, about a minute each, and start first.
 
-The whole of `.ci/run` on commit daed82c (whose launch-path runs took 20 ps steps, since set back
-to 10 ps), in a fresh clone with a copy of the shared folder
-beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 355.8 s
+The whole of `.ci/run` on commit 6495a9f, in a fresh clone with a copy of the shared folder
+beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 347.1 s
 (`/usr/bin/time -f %e bash .ci/run`), of which the characterisation in `make models-check` took
-159 s by its own progress lines and sign-off's spec check 129 s.
+160 s by its own progress lines and sign-off's spec check 124 s.
 
 The goal of 3 minutes on 8 cores is met. On the 2 cores that the workplace's machine note gives,
 the rerun would add about 10 minutes to CI, and with the `cell_current` runs (about 8 minutes
