@@ -142,13 +142,37 @@ def input_buffer(source, middle, out):
     return two_inverters(source, middle, out, 0.42, 0.84, 0.15, 0.35)
 
 
-# launch_path: LAUNCH's input buffer clocks a dff that toggles through tb. OUT is buffered from
-# tb, so that the line sees the same driver on both edges rather than the dff's slow Q pfet.
+# launch_path: the rising edge of LAUNCH, buffered to lb and lc, opens a transmission gate
+# (MN8, MP8) that passes tb, settled half a period before, to s; s reaches OUT through two equal
+# inverters. While LAUNCH is low the gate is shut, a clocked keeper holds s, and a latch of its own
+# (MN3 to MP6) takes tq from sb, so that tb has flipped by the next rising edge. Every clocked
+# device sits on the rail side of its stack, so that the charge lb and lc see does not depend on
+# the data. Pfets off the edge's path are at L 0.5 um.
 LAUNCH_PATH = input_buffer("LAUNCH", "lb", "lc") + [
-    ("MN3", "n", "tb", "tq", "VSS", 0.42, 0.15),
-    ("MP3", "p", "tb", "tq", "VDD", 0.84, 0.35),
-    ("MN4", "n", "OUT", "tb", "VSS", 0.42, 0.15),
-    ("MP4", "p", "OUT", "tb", "VDD", 0.84, 0.35),
+    # latch: tq = not sb while LAUNCH is low, and its keeper while LAUNCH is high
+    ("MN3", "n", "mn", "lb", "VSS", 0.42, 0.15),
+    ("MN4", "n", "tq", "sb", "mn", 0.42, 0.15),
+    ("MP3", "p", "mp", "lc", "VDD", 0.84, 0.5),
+    ("MP4", "p", "tq", "sb", "mp", 0.84, 0.5),
+    ("MN5", "n", "qn", "lc", "VSS", 0.42, 0.15),
+    ("MN6", "n", "tq", "tb", "qn", 0.42, 0.15),
+    ("MP5", "p", "qp", "lb", "VDD", 0.42, 0.5),
+    ("MP6", "p", "tq", "tb", "qp", 0.42, 0.5),
+    # tb drives the gate, and the gate drives s
+    ("MN7", "n", "tb", "tq", "VSS", 0.64, 0.15),
+    ("MP7", "p", "tb", "tq", "VDD", 1.28, 0.35),
+    ("MN8", "n", "s", "lc", "tb", 0.7, 0.15),
+    ("MP8", "p", "s", "lb", "tb", 0.7, 0.35),
+    # keeper of s while LAUNCH is low
+    ("MN9", "n", "kn", "lb", "VSS", 0.42, 0.15),
+    ("MN10", "n", "s", "sb", "kn", 0.42, 0.15),
+    ("MP9", "p", "kp", "lc", "VDD", 0.42, 0.5),
+    ("MP10", "p", "s", "sb", "kp", 0.42, 0.5),
+    # two equal inverters to OUT
+    ("MN11", "n", "sb", "s", "VSS", 0.42, 0.15),
+    ("MP11", "p", "sb", "s", "VDD", 0.84, 0.35),
+    ("MN12", "n", "OUT", "sb", "VSS", 0.42, 0.15),
+    ("MP12", "p", "OUT", "sb", "VDD", 0.84, 0.35),
 ]
 
 # clk_spine: CLK's input buffer ahead of tdc_pulse
@@ -213,8 +237,7 @@ def fixed_cells():
         "tdc_pulse": ([("CLK", "in"), ("PULSE_N", "out")], PULSE, []),
         "tdc_clock": ([("PULSE_N", "in"), ("P", "out"), ("PB", "out")], CLOCK, []),
         "dff": ([("D", "in"), ("CLK", "in"), ("Q", "out")], DFF, []),
-        "launch_path": ([("LAUNCH", "in"), ("OUT", "out")], LAUNCH_PATH,
-                        [("x1", "dff", supplies(D="tb", CLK="lc", Q="tq"))]),
+        "launch_path": ([("LAUNCH", "in"), ("OUT", "out")], LAUNCH_PATH, []),
         "clk_spine": ([("CLK", "in"), ("IN", "in"), ("OUT", "out"), ("P", "out"), ("PB", "out")],
                       CLK_BUFFER, spine_instances()),
     }
