@@ -23,7 +23,8 @@ CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse 
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))
-LAYOUT_SOURCES := $(wildcard layout/*.py)
+# the layouts take their device tables from the schematic script
+LAYOUT_SOURCES := $(wildcard layout/*.py) cells/schematics.py
 
 .PHONY: views netlists layouts rules signoff test check characterise models-check clean FORCE
 

@@ -148,7 +148,12 @@ def input_buffer(source, middle, out):
 # (MN3 to MP6) takes tq from sb, so that tb has flipped by the next rising edge. Every clocked
 # device sits on the rail side of its stack, so that the charge lb and lc see does not depend on
 # the data. Pfets off the edge's path are at L 0.5 um.
-LAUNCH_PATH = input_buffer("LAUNCH", "lb", "lc") + [
+LAUNCH_PATH = [
+    # input buffer
+    ("MN1", "n", "lb", "LAUNCH", "VSS", 0.42, 0.15),
+    ("MP1", "p", "lb", "LAUNCH", "VDD", 0.84, 0.35),
+    ("MN2", "n", "lc", "lb", "VSS", 0.64, 0.15),
+    ("MP2", "p", "lc", "lb", "VDD", 1.26, 0.35),
     # latch: tq = not sb while LAUNCH is low, and its keeper while LAUNCH is high
     ("MN3", "n", "mn", "lb", "VSS", 0.42, 0.15),
     ("MN4", "n", "tq", "sb", "mn", 0.42, 0.15),
