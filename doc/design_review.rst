@@ -3,8 +3,9 @@ Design reviews of the plan
 ===========================
 
 The plan (weydroopsizer architecture) was reviewed before any design work, again when the
-encoder, calibration and ``vsweep`` rules changed, and a third time when sampling moved to pulsed
-latches. This document holds all three rounds. Each finding below is stated in our words, with
+encoder, calibration and ``vsweep`` rules changed, a third time when sampling moved to pulsed
+latches, and a fourth time when the drawn cells set the bin count. This document holds all four
+rounds. Each finding below is stated in our words, with
 the case that fails without its fix and the test or run that shows the fix holds. The plan
 carries every fix, and no limit of the specification table was eased by any of them.
 
@@ -66,9 +67,10 @@ O3, B1 and B4) are covered in part by what exists now, and the column says how f
        The specification gained the row polarity_split (at most 1 bin).
      - The prediction and polarity_split rows at every pair.
      - In part: ``launch_path``, ``clk_spine`` and the aperture of ``tdc_latch`` are drawn,
-       signed off and characterised with both edges apart (doc/characterisation.md). At ss,
-       -40 C the launch path's rise and fall now differ by 0.73 ns at 1.0 V. Waits for the size
-       step and for ``vsweep``.
+       signed off and characterised with both edges apart (doc/characterisation.md). The
+       launch path now takes both polarities through the same stages, and its rise and fall
+       differ by 35 ps (0.095 bins) at ss, -40 C, 1.0 V (D2 below). Waits for the size step and
+       for ``vsweep``.
    * - O3, L2, B2
      - Logic on standard-threshold devices cannot meet the 10 ns period at ss, -40 C, 1.0 V.
      - FO4 is 1.39 ns there (sim), a flop's clock-to-Q about 2.7 ns and a mux level 2 to
@@ -428,3 +430,90 @@ The drawn cells differ from the change in two ways, both inside it. The pulse is
 changes halfway through the pulse to be captured, and a pulse made with 0.6 um inverters missed
 that once at ss 125 C. The spine's trunk carries the pulse's complement alone (PULSE_N), and each
 stage makes P and PB from it, P first.
+
+Fourth review: the gap rule on the drawn bins, lean sweep points and the CI budget
+==================================================================================
+
+With the drawn cells characterised, the plan let the gap rule set the bin count, padded the
+search for a bin count below 64, and made static sweep points read the sampled bins through the
+tool's encoder model. One reader who had no part in the change got the specification table, the
+plan and the change, and worked cases by hand from the committed characterisation and with a
+short model of the search. The plan carries every fix, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 18 22 9 20 12 13
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covering test or run
+     - status
+   * - D1
+     - A search padded with zeros above M needs a 32-bin gap whatever M is.
+     - M = 48 with the 0.5/1.0 um bin at ss, -40 C, 1.0 V (374 ps, g = 26.7). At k = 2.4 the
+       older edge sits at bin 29, the first probe (position 31) reads one, the padding reads
+       zero from 48, and the search returns 48 for every k from 1 to about 4. Calibration then
+       locks on a jump from 0 to 48.
+     - rows 1 and 2 at ss, and the size step's g > M/2 check passes the fault
+     - The chain is centred in the 64 positions (ones padded below, zeros above), so the first
+       probe falls on bin M/2 - 1, and the offset is taken off the code. The gap is the older
+       edge's separation for the worse launch polarity.
+     - A test of the centred search over every k for a gap just above and just below its
+       limit. ``vsweep`` at ss, -40 C.
+     - Waits for the size step and the encoder.
+   * - D2
+     - The launch path alone splits the two polarities by more than a bin.
+     - ``launch_path`` OUT rise/fall 4207/3477 ps at ss, -40 C, 1.0 V (730 ps, 1.95 bins of
+       374 ps), 1511/1238 ps at tt, 27 C, 1.2 V (1.38 bins) and 705/578 ps at ff, -40 C, 1.5 V
+       (1.23 bins). Odd lines of transmission-gate or latch elements add in the same direction.
+     - row polarity_split fails at every corner, and the size step refuses every candidate
+     - The launch path is balanced by construction, and its rise and fall difference is held
+       to a quarter of a bin at every corner, temperature and supply as the project's own row.
+       The split is budgeted: launch path 0.25, line 0.25, aperture 0.2 and bins 0.1 bin.
+     - Row launch_split, at 1.0, 1.25 and 1.5 V and -40, 27 and 125 C at every corner.
+     - Covered: the redrawn cell takes both polarities through the same stages but one
+       transmission gate (doc/cells.md), and launch_split passes at every point, at most
+       0.149 bins (ff, -40 C, 1.0 V). The line's, the aperture's and the bins' shares wait for
+       the size step and ``vsweep``.
+   * - D3
+     - CI cannot end within 60 minutes on 2 cores as planned.
+     - At the measured 0.52 s per simulated ns of ``cell_current`` (290 devices): ``vsweep``
+       3,948 ns, ``rfpattern`` 3,960, ``monitor`` 2,750, ``droop`` 450, ``tdrift`` and the
+       encoder 365, so 5,966 core-s, with 950 for ``cell_current`` and up to 1,218 for the
+       characterisation: 59 to 68 minutes on 2 cores before drc, lvs and pex. Larger netlists run
+       slower than that rate.
+     - blocks CI
+     - Measure s/ns on the extracted sensor early, choose time steps by measurement, give the
+       encoder's ngspice bench a fixed list of timing patterns while a logic-level test covers
+       every pattern, shrink the characterisation rerun to a subset with an input stamp, and
+       project every bench to 2 cores in doc/ci_budget.md.
+     - doc/ci_budget.md with the extracted sensor's s/ns. CI wall time.
+     - Waits for the sensor and ``vsweep``.
+   * - D4
+     - Static points read through the encoder model leave most of the hardware search
+       untested.
+     - M = 48: hardware runs reach codes 2 to 6 and 23 to 48 only. A generator that wires
+       position 11 to bin 10 makes codes 8 to 10 read 12 and 11 to 15 read 11, a reversal that
+       LVS (schematic and layout from one script), ``vsweep`` and the end-rule patterns all pass.
+     - row 1 on silicon
+     - A pytest evaluates the generated encoder netlist as logic, cell by cell, over every valid
+       pattern (every k, both reference values, every gap from the limit up) against the model.
+     - That test.
+     - Waits for the encoder.
+   * - D5
+     - polarity_split is not measured at 1.25 V.
+     - The row asks for both polarities at 1.0, 1.25 and 1.5 V at least, and only the
+       multi-launch runs at 1.0 and 1.5 V read both, while a static point is one launch.
+     - row polarity_split is not measured as written
+     - Static points at 1.25 V run both polarities.
+     - ``vsweep`` prints the split at all three supplies.
+     - Waits for ``vsweep``.
+
+Also taken in: the stamp that guards a characterisation subset covers the kit's model files and
+the simulator's version as well as the netlists and decks; a 2/2/2 split of the search needs
+about 35 register bits, not 20, which the encoder's current row must carry; and a droop deep
+enough that the measured edge has not passed tap R reads a mid code, so the tap condition holds
+down to 0.9 V and the sweep holds codes at 0.9 and 0.95 V to 0.

@@ -112,3 +112,40 @@ def test_leakage_is_one_off_pfet_of_the_buffer():
     for edge in ("rise", "fall"):
         leakage = committed("dl_buffer_l35", "ff", 125, 1.2, edge)["leakage_na"]
         assert leakage == pytest.approx(PFET_OFF_NA_PER_UM * 1.0, rel=0.1)
+
+
+def launch_bench(corner, temperature, vdd):
+    """signoff sim of benches/launch.sp on the extracted cells."""
+    result = subprocess.run(["signoff", "sim", "signoff/droop_monitor.toml", "launch", "--corner", corner,
+                             "--at", f"temp={temperature}", "--at", f"vdd={vdd}"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    assert result.returncode == 0, result.stdout + result.stderr
+    line = next(line for line in result.stdout.splitlines() if line.startswith(f"launch {corner}"))
+    return figures(line.split(":", 1)[1])
+
+
+def test_launch_split_matches_the_characterisation():
+    """The launch bench's split at tt, 27 C, 1.2 V against the characterised rise and fall of
+    launch_path over the characterised bin, both signed, within 0.05 bin; each delay within 3 %,
+    so that a swapped pair or a factor of 2 fails even where the split is small."""
+    bench = launch_bench("tt", 27, 1.2)
+    rise = committed("launch_path", "tt", 27, 1.2, "rise")["delay_ps"]
+    fall = committed("launch_path", "tt", 27, 1.2, "fall")["delay_ps"]
+    bin_delay = (committed("tdc_bin_l35", "tt", 27, 1.2, "rise")["delay_ps"]
+                 + committed("tdc_bin_l35", "tt", 27, 1.2, "fall")["delay_ps"]) / 2
+    measured = (bench["launch_rise_ps"] - bench["launch_fall_ps"]) / bench["launch_bin_ps"]
+    assert measured == pytest.approx((rise - fall) / bin_delay, abs=0.05)
+    assert bench["launch_split_bins"] == pytest.approx(abs(measured), abs=1e-3)
+    assert bench["launch_rise_ps"] == pytest.approx(rise, rel=0.03)
+    assert bench["launch_fall_ps"] == pytest.approx(fall, rel=0.03)
+
+
+def test_launch_current_matches_the_characterised_energy_and_leakage():
+    """The launch bench's supply current at ff, 125 C, 1.2 V against the characterised energy
+    per period, one rise and one fall in two periods at 100 MHz, plus the mean leakage."""
+    bench = launch_bench("ff", 125, 1.2)
+    rows = [committed("launch_path", "ff", 125, 1.2, edge) for edge in ("rise", "fall")]
+    energy_fj = sum(row["energy_fj"] for row in rows) / 2
+    leakage_na = sum(row["leakage_na"] for row in rows) / 2
+    predicted_ua = energy_fj * 1e-15 * 100e6 / 1.2 * 1e6 + leakage_na * 1e-3
+    assert bench["launch_ua"] == pytest.approx(predicted_ua, rel=0.1)

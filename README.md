@@ -21,9 +21,9 @@ everything of the specification that is not built or not met yet.
 | `tdc_bin` | one TDC bin: an inverter driving the next bin and its own `tdc_latch` |
 | `tdc_pulse` | root of the sampling-clock spine: the sampling pulse, as PULSE_N, from CLK |
 | `tdc_clock` | one spine stage: P and PB for eight bins from PULSE_N |
-| `dff` | rising-edge D flop for registers and the launch path's toggle |
+| `dff` | rising-edge D flop for registers |
 | `tdc_bin_buffer` | a TDC bin whose element is a buffer, with its own `tdc_latch` |
-| `launch_path` | LAUNCH's input buffer and the toggle that launches one edge a period |
+| `launch_path` | LAUNCH's input buffer and a toggle that launches one edge a period, both polarities through the same stages |
 | `clk_spine` | CLK's input buffer, `tdc_pulse` and one `tdc_clock` driving eight bins |
 | `dl_*_l35`, `_l50`, `_l70`; `tdc_bin*_l35`, `_l50`, `_l70` | the line elements and bins at fixed W and each L the size step may choose, for characterisation |
 
@@ -94,6 +94,7 @@ sizes, and sign-off checks that they equal the ones just built.
 |---|---|---|
 | `benches/cells.sp` | loaded delays, CLK to Q and leakage of the leaf cells | none; run by hand with `signoff sim` |
 | `benches/cell_current.sp` | bin and dff supply current, sampling-latch errors (counted by `benches/latch_check.py`), bin delay with the latch open and closed | the project's own bin_current, dff_current, latch_errors, latch_checks, bin_open_closed |
+| `benches/launch.sp` | the launch path's OUT rise against fall in bins of `tdc_bin` (read by `benches/launch_split.py`), and its supply current | the project's own launch_split, launch_current |
 | `benches/latch_timing.sp` | latch and dff D to Q, CLK to Q, set-up and hold | none; run by hand with `signoff sim` |
 | `benches/elements.sp` | delays of `dl_buffer_l35` and `tdc_bin_l35` as the tool characterises them | none; `tests/test_characterisation_check.py` runs it with `signoff sim` and holds the characterisation to it |
 | `benches/aperture.sp` | whether the sampling latch takes D 10 ps either side of a given aperture | none; run by the same test with the committed apertures |

@@ -49,7 +49,7 @@ cell.
 | `tdc_clock` | 3 inverters, table below | 3.68 um | 27.7 um2 |
 | `dff` | 18 devices, table below | 8.74 um | 65.8 um2 |
 | `tdc_bin_buffer` | 2 inverters Wn/Wp 0.5/1.0, L 0.35, and `tdc_latch` | 6.90 um | 52.0 um2 |
-| `launch_path` | LAUNCH buffer, `dff` as a toggle, feedback and output inverters | 13.34 um | 100.5 um2 |
+| `launch_path` | 24 devices, table below | 14.72 um | 110.8 um2 |
 | `clk_spine` | CLK buffer, `tdc_pulse`, 4 bins, `tdc_clock`, 4 bins | 60.26 um | 453.8 um2 |
 
 The signoff area counts the implant and well overhang of the rails, so it is a little more than
@@ -301,10 +301,111 @@ Cox W L, while MP2 and MN5 have sources that float while the latch holds and so 
 Together the hand figure is 1.63 + 9.1 / 8 = 2.76 uA a bin against 2.47 uA simulated, 12 % high,
 close enough to tell a factor of 2 either way.
 
+## The launch path
+
+The launch path turns every rising edge of LAUNCH into one edge on OUT, rising and falling in
+turn, and the line and the bins read that edge. Both polarities must reach OUT at the same time,
+because the plan gives the launch path a quarter of a bin of the one-bin polarity budget. The
+first drawing clocked the dff as a toggle and buffered its Q, so a rising and a falling OUT
+came from different pull-ups and pull-downs of a slow flop and differed by up to 730 ps (1.95
+bins) at ss, -40 C, 1.0 V. The cell is now built so that both polarities take the same stages.
+
+| stage | devices, Wn/Wp (L) um | role |
+|---|---|---|
+| input buffer | MN1/MP1 0.42/0.84, MN2/MP2 0.64/1.26 (0.15/0.35) | LAUNCH to lb, lb to lc |
+| transmission gate | MN8 0.7 (0.15) on lc, MP8 0.7 (0.35) on lb | passes tb to s while LAUNCH is high |
+| output inverters | MN11/MP11 and MN12/MP12, 0.42/0.84 (0.15/0.35) | s to sb, sb to OUT |
+| keeper of s | MN9 on lb and MN10 on sb, 0.42 (0.15); MP9 on lc and MP10 on sb, 0.42 (0.5) | holds s while LAUNCH is low |
+| latch | MN3 on lb and MN4 on sb, 0.42 (0.15); MP3 on lc and MP4 on sb, 0.84 (0.5) | tq = not sb while LAUNCH is low |
+| latch keeper | MN5 on lc and MN6 on tb, 0.42 (0.15); MP5 on lb and MP6 on tb, 0.42 (0.5) | holds tq while LAUNCH is high |
+| toggle driver | MN7/MP7 0.64/1.28 (0.15/0.35) | tq to tb, the gate's source |
+
+While LAUNCH is low the gate is shut, the keeper holds s, and the latch copies not sb into tq,
+so tb becomes the complement of s. When LAUNCH rises the gate opens and s takes tb, which has
+been settled for the whole low half of the period, so the edge itself is timed by the clock
+alone. The latch closes on the same edges of lb and lc that open the gate, before the new s has
+passed the first inverter, and it opens on the edges that shut the gate, after which tb still
+takes the latch and MN7/MP7 to move. So each rising edge of LAUNCH flips OUT once.
+
+### Why the two polarities stay together
+
+Every stage but the gate is shared. After s, a rising OUT passes a pull-down and then a
+pull-up, and a falling OUT a pull-up and then a pull-down, through two equal inverters. Each
+polarity therefore sees one pfet and one nfet edge there, and a change of the pfet against the
+nfet over process, temperature and supply moves both by the same amount. The input buffer is
+common to both, since LAUNCH always rises.
+
+The gate is the one place where the polarities differ. A rising s is passed mostly by MP8, which
+opens as soon as lb falls, and a falling s by MN8, which opens one inverter later, when lc rises.
+The pfet is the weaker device, and its earlier start makes up for that. Both halves of that
+balance are pfet-driven edges of comparable size (MP8 charging s, and MP2 charging lc), so they
+move together over corners and temperatures, and what is left is a fraction of one lightly
+loaded stage, which is a small part of a bin at every corner because both scale alike with VDD.
+The size of MN2/MP2 centres the split over all 27 points, and it is the one size chosen for
+that. At 0.42/0.84 a falling OUT was later everywhere, by 0.24 to 0.45 bins. At 0.64/1.26 the
+split runs from 0.15 bins with the fall later (ff, -40 C, 1.0 V) to 0.09 bins with the rise later
+(ss, -40 C, 1.0 V), and at 0.7/1.4 from 0.09 bins with the fall later to 0.18 bins with the rise
+later (runs of the launch bench below at each size). So the buffer moves the split as a whole,
+while its spread over the corners, 0.20 to 0.27 bins, belongs to the structure and grows a
+little as lc gets faster.
+
+Two details keep the clock edges the same for both polarities. Each clocked device sits on the
+rail side of its stack, so the charge that lb and lc see does not depend on the data. In a
+schematic probe (not kept) with the clock devices next to the outputs, lc rose 28 ps later in
+one polarity than in the other at tt, 27 C, 1.25 V. The keeper of s is clocked, and each half
+of it is switched off by the same edge that opens the half of the gate that fights it, so
+neither polarity pulls against it.
+
+Pfets off the edge's path are at L 0.5 um. MP3 and MP4 are 0.84 um wide so that tb settles
+within the low half of the period: in a transient of the extracted cell at 100 MHz with the
+kit's ss models at -40 C (run outside signoff, not kept), tb settled 3.1 ns after LAUNCH fell
+at 1.0 V. At 0.9 V it took 5.15 ns, which is 0.15 ns after the next rising edge of LAUNCH but
+before lb has fallen, so the launch there still came out right, with no margin. The
+characterisation runs LAUNCH at 50 MHz and is not affected.
+
+### Rows
+
+`benches/launch.sp` runs the launch path driving two copies of `dl_buffer_l35`, as in
+characterisation, and a chain of three `tdc_bin` with their latches held closed. It writes the
+edges of two consecutive launches, one of each polarity, and `benches/launch_split.py` takes
+OUT's rise and fall delay from LAUNCH rising and the delay of the second bin for each edge. The
+figures below are from `signoff run signoff/droop_monitor.toml` on commit 843d099.
+
+| row | target | worst | where |
+|---|---|---|---|
+| launch_split | at most 0.25 bins at 1.0, 1.25 and 1.5 V | 0.149 bins | ff, -40 C, 1.0 V |
+| launch_current | at most 10 uA at 1.2 V | 8.93 uA | ff, 125 C |
+
+| split, bins | tt -40 | tt 27 | tt 125 | ss -40 | ss 27 | ss 125 | ff -40 | ff 27 | ff 125 |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.0 V | 0.067 | 0.092 | 0.114 | 0.094 | 0.044 | 0.036 | 0.149 | 0.143 | 0.129 |
+| 1.25 V | 0.082 | 0.093 | 0.098 | 0.024 | 0.009 | 0.048 | 0.133 | 0.122 | 0.107 |
+| 1.5 V | 0.081 | 0.082 | 0.079 | 0.007 | 0.023 | 0.041 | 0.115 | 0.101 | 0.085 |
+
+A falling OUT is the later one at every point but ss, -40 C and 27 C at 1.0 V and ss, -40 C at
+1.25 and 1.5 V. The current is 5.2 to 6.9 uA at every other corner and temperature.
+
+The characterised rise and fall (`data/characterisation/launch_path.csv`, 100 ps LAUNCH edges
+at 50 MHz) over the characterised `tdc_bin_l35` give -0.096 bins at tt, 27 C, 1.2 V, against
+-0.095 bins from the bench there, and the characterised energy and leakage give 8.53 uA at ff,
+125 C, 1.2 V against 8.93 uA (`tests/test_characterisation_check.py`).
+
+### Rise and fall before and after
+
+OUT's delay from LAUNCH rising, rise/fall, from the characterisation before and after the change,
+over the mean loaded delay of `tdc_bin_l35` at the same point:
+
+| point | before | split | after | split |
+|---|---|---|---|---|
+| ss, -40 C, 1.0 V | 4207/3477 ps | 1.95 bins | 1758/1723 ps | 0.095 bins |
+| tt, 27 C, 1.2 V | 1511/1238 ps | 1.38 bins | 721/740 ps | 0.096 bins |
+| ff, -40 C, 1.5 V | 705/578 ps | 1.23 bins | 369/380 ps | 0.114 bins |
+
+The new path is also faster, because the edge no longer waits for a flop's clock to Q.
+
 ## The dff
 
-A transmission-gate master-slave flop for the encoder's and logger's registers and the launch
-path's toggle: two local clock inverters (CLK to clkb to clkp), a master open while CLK is low, a
+A transmission-gate master-slave flop for the encoder's and logger's registers: two local clock inverters (CLK to clkb to clkp), a master open while CLK is low, a
 slave open while CLK is high, and Q straight from the slave's inverter. Each keeper is built as
 the sampling latch's is: a weak pfet holds the node high with no clock, and a stack with one
 clocked nfet holds it low. That keeps the keepers' clocked pfets off clkb and clkp. nfets are

@@ -78,8 +78,10 @@ command with the element, corner and temperature named, and no file is written.
 
 ## Results
 
-The committed data, made by `weydroopsizer characterise` on commit c9a5369 (rise and
-fall as the edge column names them, energy at tt, 27 C, 1.2 V, leakage at ff, 125 C, 1.2 V):
+The committed data, made by `weydroopsizer characterise` on commit c9a5369, and for
+`launch_path` by `weydroopsizer characterise --elements launch_path` on commit 78c7ab1, after the
+cell was redrawn so that both polarities take the same stages (doc/cells.md). Rise and fall are
+as the edge column names them, energy is at tt, 27 C, 1.2 V and leakage at ff, 125 C, 1.2 V:
 
 | element | tt 27 C 1.2 V rise/fall | ss -40 C 1.0 V rise/fall | ff -40 C 1.5 V rise/fall | energy tt 27 C 1.2 V rise/fall | leakage ff 125 C 1.2 V rise/fall |
 |---|---|---|---|---|---|
@@ -98,7 +100,7 @@ fall as the edge column names them, energy at tt, 27 C, 1.2 V, leakage at ff, 12
 | `tdc_bin_buffer_l35` | 335/325 ps | 656/613 ps | 175/169 ps | 11.9/13.1 fJ | 736/736 nA |
 | `tdc_bin_buffer_l50` | 580/554 ps | 1149/1039 ps | 287/275 ps | 14.0/15.2 fJ | 219/218 nA |
 | `tdc_bin_buffer_l70` | 974/929 ps | 1977/1770 ps | 476/456 ps | 16.8/18.0 fJ | 114/113 nA |
-| `launch_path` | 1511/1238 ps | 4207/3477 ps | 705/578 ps | 70.1/56.9 fJ | 1434/1527 nA |
+| `launch_path` | 721/740 ps | 1758/1723 ps | 369/380 ps | 74.3/64.8 fJ | 2864/2228 nA |
 | `clk_spine` | 868/1902 ps | 2024/4415 ps | 456/939 ps | 169.4/169.4 fJ | 6138/6138 nA |
 | `tdc_latch` | 308/293 ps | 791/865 ps | 122/143 ps | 11.2/9.8 fJ | 187/738 nA |
 
@@ -144,6 +146,13 @@ hand: the output and the load's input carry 1.52 fF of extracted wiring (couplin
 node mid counted twice, and the element's own VDD not at all), the load inverter's gates 4.14 fF
 at Cox = 8.33 fF/um2 (toxe 4.148 nm), and the nfet drain 0.19 fF at zero bias. That is 5.85 fF, or
 8.42 fJ at 1.2 V, against 9.17 fJ characterised; the test allows 30 %.
+
+The launch path is held to `benches/launch.sp` (doc/cells.md), which runs it at 100 MHz with
+50 ps LAUNCH edges in place of 50 MHz and 100 ps. At tt, 27 C, 1.2 V its OUT delays are
+706.8/725.8 ps against 720.8/739.7 ps characterised, within the test's 3 %, and its split,
+-0.095 bins, against -0.096 bins from the characterised rise and fall over the characterised
+`tdc_bin_l35`, within the test's 0.05 bin. At ff, 125 C, 1.2 V its supply current is 8.93 uA,
+and the characterised energy per period and leakage give 8.53 uA, within the test's 10 %.
 
 ## Reruns
 

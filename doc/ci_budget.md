@@ -1,8 +1,9 @@
 # CI budget
 
 CI must end within 60 minutes, and the plan's target for the whole sign-off run is 45 minutes
-(the plan, section CI time). Today CI builds and signs off 26 cells, runs one bench,
-`cell_current`, 27 times, and characterises every element again for `make models-check`. This
+(the plan, section CI time). Today CI builds and signs off 26 cells, runs two benches,
+`cell_current` 27 times and `launch` 36 times, and characterises every element again for
+`make models-check`. This
 document is renewed by every issue that adds a bench or a block, with the seconds measured on
 the extracted netlists.
 
@@ -51,6 +52,16 @@ Measured on commit c0fa36f in a fresh clone with a copy of the shared folder bes
 
 The 27 runs take about 950 s of one core, so on the 2 cores that the workplace's machine note
 gives they would take about 8 minutes. Signoff ran them in parallel here.
+
+## The launch bench
+
+`benches/launch.sp` feeds the rows launch_split (1.0, 1.25 and 1.5 V) and launch_current (1.2 V)
+at every corner and temperature, so 36 runs. One run simulates 31 ns of the launch path, two
+line elements and three bins (about 90 devices) at a 5 ps step, and `benches/launch_split.py`
+reads the edges after it. The ngspice process of one run, started by hand in its run folder
+(`/usr/bin/time -f %e ngspice -b run.sp`, ff 125 C 1.2 V, commit 843d099), took 3.25 s, so the
+36 runs take about 120 s of one core, about a minute on 2 cores. `signoff sim` of one run, with
+its own extraction, takes 6 to 7 s.
 
 ## Earlier steps
 
