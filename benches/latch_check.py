@@ -19,7 +19,10 @@ class WaveformError(Exception):
     pass
 
 
-def read(path):
+COLUMNS = ("time", "v(vdd)", "v(tp)", "v(tpb)")
+
+
+def read(path, required=COLUMNS):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
@@ -39,7 +42,7 @@ def read(path):
             raise WaveformError(f"{path}, line {number}: not a number") from None
         for name, value in zip(names, values):
             columns[name].append(value)
-    for name in ("time", "v(vdd)", "v(tp)", "v(tpb)"):
+    for name in required:
         if name not in columns:
             raise WaveformError(f"{path}: no column {name}")
     if len(columns["time"]) < 2:

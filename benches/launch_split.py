@@ -11,6 +11,7 @@ import argparse
 import os
 import sys
 
+import latch_check
 from latch_check import WaveformError, crossings
 
 COLUMNS = ("time", "v(vdd)", "v(launch)", "v(out)", "v(c1)", "v(c2)")
@@ -19,31 +20,7 @@ MEASURED = 2
 
 
 def read(path):
-    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise WaveformError(f"{path}: {error.strerror}") from None
-    if not lines:
-        raise WaveformError(f"{path}: empty")
-    names = lines[0]
-    for name in COLUMNS:
-        if name not in names:
-            raise WaveformError(f"{path}: no column {name}")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise WaveformError(f"{path}, line {number}: {len(fields)} values for {len(names)} columns")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            raise WaveformError(f"{path}, line {number}: not a number") from None
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    if len(columns["time"]) < 2:
-        raise WaveformError(f"{path}: fewer than two time points")
-    return columns
+    return latch_check.read(path, COLUMNS)
 
 
 def edges(time, values, level):
