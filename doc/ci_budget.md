@@ -24,10 +24,10 @@ Both ran on commit c9a5369's decks. The first wrote the committed data, and the 
 same values within 0.5 % by `weydroopsizer compare`. The nine aperture searches are the longest
 runs, about a minute each, and start first.
 
-The whole of `.ci/run` on commit 6495a9f, in a fresh clone with a copy of the shared folder
-beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 347.1 s
+The whole of `.ci/run` on commit 689e6a9, in a fresh clone with a copy of the shared folder
+beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 379.4 s
 (`/usr/bin/time -f %e bash .ci/run`), of which the characterisation in `make models-check` took
-160 s by its own progress lines and sign-off's spec check 124 s.
+174 s by its own progress lines and sign-off's spec check 121 s.
 
 The goal of 3 minutes on 8 cores is met. On the 2 cores that the workplace's machine note gives,
 the rerun would add about 10 minutes to CI, and with the `cell_current` runs (about 8 minutes
