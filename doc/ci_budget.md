@@ -31,7 +31,8 @@ beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 3
 
 The goal of 3 minutes on 8 cores is met. On the 2 cores that the workplace's machine note gives,
 the rerun would add about 10 minutes to CI, and with the `cell_current` runs (about 8 minutes
-there) CI would take about 21 minutes by these figures.
+there) and the `launch` runs (about a minute there) CI would take about 22 minutes by these
+figures.
 
 ## The cell_current bench
 
