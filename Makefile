@@ -16,8 +16,10 @@ BIN_WN ?= 0.5
 BIN_WP ?= 1.0
 BIN_L ?= 0.35
 
-# characterisation copies of the line and bin elements, at fixed sizes (cells/schematics.py)
-VARIANTS := $(foreach length,l35 l50 l70,$(foreach cell,dl_buffer dl_latch dl_tgate tdc_bin tdc_bin_buffer,$(cell)_$(length)))
+# characterisation copies of the line and bin elements at fixed sizes, and two wider bins
+# (cells/schematics.py)
+VARIANTS := $(foreach length,l35 l50 l70,$(foreach cell,dl_buffer dl_latch dl_tgate tdc_bin tdc_bin_buffer,$(cell)_$(length))) \
+    tdc_bin_w64_l35 tdc_bin_w100_l35
 CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse tdc_clock dff \
     launch_path clk_spine $(VARIANTS)
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)

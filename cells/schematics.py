@@ -2,8 +2,8 @@
 
 The line elements (dl_buffer, dl_latch, dl_tgate) and the inverters of tdc_bin and tdc_bin_buffer
 take their W and L from the command line, because the size step chooses them. The
-characterisation copies of those cells (names ending _l35, _l50, _l70) and the other cells have
-fixed sizes.
+characterisation copies of those cells (names ending _l35, _l50, _l70, and the wider bins
+tdc_bin_w64_l35 and tdc_bin_w100_l35) and the other cells have fixed sizes.
 """
 
 import argparse
@@ -188,6 +188,8 @@ CLK_BUFFER = input_buffer("CLK", "cb", "ck")
 LENGTHS = (0.35, 0.5, 0.7)
 LINE_SIZE = (0.42, 1.0)
 BIN_SIZE = (0.5, 1.0)
+# wider bins at L 0.35 um, so that the size step can weigh the bin's W as well as its L
+WIDE_BINS = ((0.64, 1.28), (1.0, 2.0))
 # the bins on clk_spine's clock tracks
 SPINE_BIN = "tdc_bin_l35"
 SPINE_BINS = 8
@@ -195,6 +197,10 @@ SPINE_BINS = 8
 
 def suffix(length):
     return f"_l{round(length * 100)}"
+
+
+def width_suffix(wn):
+    return f"_w{round(wn * 100)}"
 
 
 def supplies(**pins):
@@ -256,6 +262,8 @@ def variants():
             table[base + suffix(length)] = (base, *LINE_SIZE, length)
         for base in ("tdc_bin", "tdc_bin_buffer"):
             table[base + suffix(length)] = (base, *BIN_SIZE, length)
+    for wn, wp in WIDE_BINS:
+        table["tdc_bin" + width_suffix(wn) + suffix(0.35)] = ("tdc_bin", wn, wp, 0.35)
     return table
 
 

@@ -1,8 +1,11 @@
 """The elements of k(V), each characterised on the extracted netlists of its drawn cells."""
 
 import dataclasses
+import re
 
 LENGTHS = ("l35", "l50", "l70")
+# nfet W of the drawn line element and bin inverter, um, for names without a width tag
+DRAWN_WN = {"line": 0.42, "bin": 0.5}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -20,6 +23,17 @@ class Element:
         tag = self.name.rsplit("_", 1)[-1]
         return int(tag[1:]) / 100 if tag in LENGTHS else None
 
+    @property
+    def width_um(self):
+        """The nfet W of a line element or bin: the wNN tag ahead of the L tag, or the drawn
+        size. The pfet is twice as wide in a bin, and 1.0 um in a line element."""
+        if self.length_um is None:
+            return None
+        tags = self.name.split("_")
+        if re.fullmatch(r"w\d+", tags[-2]):
+            return int(tags[-2][1:]) / 100
+        return DRAWN_WN.get(self.kind)
+
 
 # chain elements: kind, whether they invert, and the half period at each L
 CHAINS = {
@@ -29,6 +43,8 @@ CHAINS = {
     "tdc_bin": ("bin", True, (5, 5, 8)),
     "tdc_bin_buffer": ("bin", False, (5, 8, 13)),
 }
+# wider bins at L 0.35 um and their half periods, for weighing the bin's W against its L
+WIDE_BINS = {"tdc_bin_w64_l35": 5, "tdc_bin_w100_l35": 5}
 
 
 def _elements():
@@ -37,6 +53,8 @@ def _elements():
         for base, (kind, inverting, settle) in CHAINS.items():
             name = f"{base}_{length}"
             table.append(Element(name, kind, (name,), inverting, settle[index]))
+    for name, settle in WIDE_BINS.items():
+        table.append(Element(name, "bin", (name,), True, settle))
     table.append(Element("launch_path", "launch", ("launch_path", "dl_buffer_l35")))
     table.append(Element("clk_spine", "spine", ("clk_spine",)))
     table.append(Element("tdc_latch", "aperture", ("tdc_pulse", "tdc_clock", "tdc_bin_l35")))
