@@ -139,3 +139,14 @@ def test_a_job_count_under_one_is_refused(tmp_path):
         cli.main(["characterise", "--jobs", "0", "--out", str(tmp_path / "out")])
     assert exit_code.value.code == 2
     assert not (tmp_path / "out").exists()
+
+
+def test_the_stage_takes_the_measured_supply_and_the_pulse_does_not():
+    text = decks.deck(ELEMENTS["tdc_clock"], "tt", 27, "* models", ["cell.spice"], (1.2,))
+    instances = [line.split() for line in text.splitlines() if line.startswith("x")]
+    supplies = {words[-1]: set() for words in instances}
+    for words in instances:
+        supplies[words[-1]].add(words[-3])
+    assert supplies == {"tdc_pulse": {"vdd"}, "tdc_clock": {"vdd_dut"}, "tdc_bin_l35": {"vdd_dut"}}
+    assert sum(words[-1] == "tdc_bin_l35" for words in instances) == 8
+    assert "trig v(pn) val=$&half td=0.95n fall=1 targ v(p) val=$&half td=0.95n rise=1" in text

@@ -16,7 +16,7 @@ from weydroopsizer.elements import ELEMENTS
 # times that has hung
 TIMEOUT = 900
 # longest first, so that the aperture searches do not finish last on their own
-ORDER = {"aperture": 0, "spine": 1, "launch": 2, "bin": 3, "line": 4}
+ORDER = {"aperture": 0, "spine": 1, "stage": 1, "launch": 2, "bin": 3, "line": 4}
 FAILED = re.compile(r"^\s*(error\b|.*\bfailed!)", re.IGNORECASE | re.MULTILINE)
 
 

@@ -162,22 +162,45 @@ def launch(element):
     return body, block
 
 
-def spine(element):
-    body = ["vclk clk 0 pulse(0 1.2 1n 0.1n 0.1n 9.9n 20n)",
-            f"x1 clk 0 out p pb vdd_dut 0 {element.cells[0]}"]
+def first_period(opens, closes):
+    """Rows of the first CLK period: P rising timed from `opens` and P falling from `closes`
+    (each a node and its edge), with the period's energy and leakage on both."""
+    start = 0.95
 
     def block(index):
-        start = 0.95
-        lines = [clock("vclk"), f"tran {SPINE_STEP} {PERIOD + 1}n", "let half = $v / 2",
-                 f"meas tran d_open trig v(clk) val=$&half td={start}n rise=1 "
-                 f"targ v(p) val=$&half td={start}n rise=1",
-                 f"meas tran d_close trig v(clk) val=$&half td={start}n rise=1 "
-                 f"targ v(p) val=$&half td={start}n fall=1"]
+        lines = [clock("vclk"), f"tran {SPINE_STEP} {PERIOD + 1}n", "let half = $v / 2"]
+        for name, (node, edge), p_edge in (("open", opens, "rise"), ("close", closes, "fall")):
+            lines.append(f"meas tran d_{name} trig v({node}) val=$&half td={start}n {edge}=1 "
+                         f"targ v(p) val=$&half td={start}n {p_edge}=1")
         lines += period("a", start)
         lines += ["echo \"point $v rise $&d_open $&e_a $&l_a\"",
                   "echo \"point $v fall $&d_close $&e_a $&l_a\""]
         return lines
-    return body, block
+    return block
+
+
+def spine(element):
+    body = ["vclk clk 0 pulse(0 1.2 1n 0.1n 0.1n 9.9n 20n)",
+            f"x1 clk 0 out p pb vdd_dut 0 {element.cells[0]}"]
+    return body, first_period(("clk", "rise"), ("clk", "rise"))
+
+
+# A spine stage is measured with tdc_pulse on vdd, making PULSE_N from the sample path's clock,
+# while tdc_clock and eight bins, chained as in clk_spine with the first input low, take the
+# measured supply. The stage carries its bins' clock load that way, and their leakage too.
+
+STAGE_BINS = 8
+
+
+def stage(element):
+    pulse, clock_stage, sampler = element.cells
+    body = ["vclk clk 0 pulse(0 1.2 1n 0.1n 0.1n 9.9n 20n)",
+            f"xpulse clk pn vdd 0 {pulse}",
+            f"xclock pn p pb vdd_dut 0 {clock_stage}"]
+    for k in range(STAGE_BINS):
+        chain_in = "0" if k == 0 else f"c{k}"
+        body.append(f"xb{k + 1} {chain_in} p pb c{k + 1} s{k + 1} vdd_dut 0 {sampler}")
+    return body, first_period(("pn", "fall"), ("pn", "rise"))
 
 
 # The sampling latch's aperture: eight bins on one tdc_clock, one whose D rises and one whose D
@@ -304,4 +327,5 @@ def bisection(edge, test, index):
     return lines
 
 
-BUILDERS = {"line": chain, "bin": chain, "launch": launch, "spine": spine, "aperture": aperture}
+BUILDERS = {"line": chain, "bin": chain, "launch": launch, "spine": spine, "stage": stage,
+            "aperture": aperture}

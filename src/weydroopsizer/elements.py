@@ -57,6 +57,7 @@ def _elements():
         table.append(Element(name, "bin", (name,), True, settle))
     table.append(Element("launch_path", "launch", ("launch_path", "dl_buffer_l35")))
     table.append(Element("clk_spine", "spine", ("clk_spine",)))
+    table.append(Element("tdc_clock", "stage", ("tdc_pulse", "tdc_clock", "tdc_bin_l35")))
     table.append(Element("tdc_latch", "aperture", ("tdc_pulse", "tdc_clock", "tdc_bin_l35")))
     return {element.name: element for element in table}
 
@@ -69,6 +70,8 @@ MEANING = {
     "bin": ("input edge", "input to output, 50 % to 50 %, latch closed", "per input edge"),
     "launch": ("OUT edge", "LAUNCH rising to OUT", "per LAUNCH period"),
     "spine": ("P edge", "CLK rising to P (rise opens, fall closes the latches)", "per CLK period"),
+    "stage": ("P edge", "PULSE_N to P (PULSE_N falling opens, rising closes the latches)",
+              "per CLK period, with eight bins' clock load"),
     "aperture": ("D edge", "aperture a: P falling less D, at which Q resolves either way",
                  "per sampling pulse in which Q changes, latch and bin"),
 }
