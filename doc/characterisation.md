@@ -20,15 +20,18 @@ delays and `data/characterisation/*.csv` for energy and leakage.
 | element | cells in the bench | edge | delay | energy |
 |---|---|---|---|---|
 | `dl_buffer_lNN`, `dl_latch_lNN`, `dl_tgate_lNN` | three copies in a row: driver, element, load | the element's input | input to output | drawn by the element's supply for one input edge |
-| `tdc_bin_lNN`, `tdc_bin_buffer_lNN` | as above, each bin with its own latch held closed and its route | the bin's input | input to output | as above, latch included |
+| `tdc_bin_lNN`, `tdc_bin_w64_l35`, `tdc_bin_w100_l35`, `tdc_bin_buffer_lNN` | as above, each bin with its own latch held closed and its route | the bin's input | input to output | as above, latch included |
 | `launch_path` | `launch_path` driving `dl_buffer_l35`, which drives another | OUT | LAUNCH rising to OUT | per LAUNCH period in which OUT makes that edge |
 | `clk_spine` | `clk_spine` alone (its eight bins are the clock load) | P | CLK rising to P: rise opens the latches, fall closes them | per CLK period, the same on both rows |
+| `tdc_clock` | `tdc_pulse` on the other supply, then `tdc_clock` and eight `tdc_bin_l35` chained as in `clk_spine` | P | PULSE_N falling to P rising, and PULSE_N rising to P falling | per CLK period, the same on both rows |
 | `tdc_latch` | `tdc_pulse`, `tdc_clock` and eight `tdc_bin_l35`, two of which sample | D | the aperture a: P falling less D, both at 50 %, at which Q resolves either way | per sampling pulse in which Q takes a new value, of the sampling bin |
 
 NN is the element's L in hundredths of a micron: 35, 50 or 70. The line elements are drawn at
-Wn/Wp 0.42/1.0 um and the bins at 0.5/1.0 um, so that L is the only size the tool chooses among
-them. Delays are read at 50 % of VDD. Leakage is the element's supply current in the state that
-the row's edge leaves it in.
+Wn/Wp 0.42/1.0 um and the bins at 0.5/1.0 um. Two more bins, `tdc_bin_w64_l35` and
+`tdc_bin_w100_l35`, have their inverter at 0.64/1.28 and 1.0/2.0 um (the w tag is Wn in
+hundredths of a micron), so that the size step can weigh the bin's W as well as its L. Delays
+are read at 50 % of VDD. Leakage is the element's supply current in the state that the row's
+edge leaves it in.
 
 A few figures need reading with care:
 
@@ -40,6 +43,10 @@ A few figures need reading with care:
   elements already count.
 - The sample path is one spine stage with its eight bins. The trunk that carries PULSE_N to the
   other stages of a 48- or 64-bin sensor is not in it.
+- `tdc_clock` is the share of one more stage in a sensor of M bins, which has ceil(M/8) of them.
+  Its leakage, like that of `clk_spine`, includes its eight bins' leakage, which the bin
+  elements already count. The gates of `tdc_clock` that PULSE_N drives are charged from
+  `tdc_pulse`'s supply, so they are not in the stage's energy, and neither is the trunk.
 - The launch and sample paths run at 50 MHz in their benches, so that the toggle and the pulse
   settle within a half period at ss, -40 C, 0.9 V, where the sample path closes 7.1 ns after CLK.
   At 100 MHz a pulse that outlasts CLK's high phase is cut short, which happens there and not
@@ -78,10 +85,12 @@ command with the element, corner and temperature named, and no file is written.
 
 ## Results
 
-The committed data, made by `weydroopsizer characterise` on commit c9a5369, and for
-`launch_path` by `weydroopsizer characterise --elements launch_path` on commit 78c7ab1, after the
-cell was redrawn so that both polarities take the same stages (doc/cells.md). Rise and fall are
-as the edge column names them, energy is at tt, 27 C, 1.2 V and leakage at ff, 125 C, 1.2 V:
+The committed data, made by `weydroopsizer characterise` on commit c9a5369, for `launch_path`
+by `weydroopsizer characterise --elements launch_path` on commit 78c7ab1, after the cell was
+redrawn so that both polarities take the same stages (doc/cells.md), and for the wider bins and
+the spine stage by `weydroopsizer characterise --elements tdc_bin_w64_l35 tdc_bin_w100_l35
+tdc_clock --jobs 4` on commit b0f0fe0. Rise and fall are as the edge column names them, energy is
+at tt, 27 C, 1.2 V and leakage at ff, 125 C, 1.2 V:
 
 | element | tt 27 C 1.2 V rise/fall | ss -40 C 1.0 V rise/fall | ff -40 C 1.5 V rise/fall | energy tt 27 C 1.2 V rise/fall | leakage ff 125 C 1.2 V rise/fall |
 |---|---|---|---|---|---|
@@ -97,11 +106,14 @@ as the edge column names them, energy is at tt, 27 C, 1.2 V and leakage at ff, 1
 | `tdc_bin_l35` | 206/189 ps | 375/372 ps | 105/102 ps | 2.0/13.1 fJ | 735/64 nA |
 | `tdc_bin_l50` | 320/341 ps | 589/674 ps | 157/173 ps | 1.3/16.0 fJ | 218/64 nA |
 | `tdc_bin_l70` | 498/579 ps | 926/1185 ps | 242/288 ps | 0.2/19.9 fJ | 113/64 nA |
+| `tdc_bin_w64_l35` | 181/167 ps | 324/320 ps | 93/90 ps | 1.7/15.6 fJ | 879/64 nA |
+| `tdc_bin_w100_l35` | 152/139 ps | 264/257 ps | 79/75 ps | 0.9/22.2 fJ | 1226/64 nA |
 | `tdc_bin_buffer_l35` | 335/325 ps | 656/613 ps | 175/169 ps | 11.9/13.1 fJ | 736/736 nA |
 | `tdc_bin_buffer_l50` | 580/554 ps | 1149/1039 ps | 287/275 ps | 14.0/15.2 fJ | 219/218 nA |
 | `tdc_bin_buffer_l70` | 974/929 ps | 1977/1770 ps | 476/456 ps | 16.8/18.0 fJ | 114/113 nA |
 | `launch_path` | 721/740 ps | 1758/1723 ps | 369/380 ps | 74.3/64.8 fJ | 2864/2228 nA |
 | `clk_spine` | 868/1902 ps | 2024/4415 ps | 456/939 ps | 169.4/169.4 fJ | 6138/6138 nA |
+| `tdc_clock` | 245/204 ps | 563/502 ps | 137/100 ps | 108.3/108.3 fJ | 4846/4846 nA |
 | `tdc_latch` | 308/293 ps | 791/865 ps | 122/143 ps | 11.2/9.8 fJ | 187/738 nA |
 
 The lvt pfet's leakage falls about four times from L 0.35 to 0.5 um and three times more to
@@ -110,6 +122,21 @@ delay at ss, -40 C, 1.0 V grows 1.76 and 3.1 times. The aperture is large agains
 tt, 27 C, 1.2 V the D edge must reach the latch 308 ps (rising) or 293 ps (falling) before P
 falls, out of a 1.03 ns pulse, and at ss, -40 C, 1.0 V 791 and 865 ps out of 2.39 ns.
 
+The wider bins agree with the cell current bench, whose figures are in Leaf cells, section "The
+bin". Their mean loaded delay at ss, -40 C, 1.0 V is 322.4 ps at 0.64/1.28 um and 260.9 ps at
+1.0/2.0 um, against 322 and 261 ps there, so within 0.2 %, and at ss, 125 C, 1.0 V it is 320.4
+and 266.1 ps against 319 and 266 ps. Widening the inverter from 0.5/1.0 to 1.0/2.0 um takes
+30 % off the delay at ss, -40 C, 1.0 V, and the leakage with the input high grows from 735 to
+1226 nA.
+
+The spine stage's current at ff, 125 C, 1.2 V and 100 MHz is 119.3 fJ x 100 MHz / 1.2 V +
+4.85 uA = 14.8 uA, against 25.5 uA for `clk_spine` by the same sum. About 3.2 uA of the stage's
+leakage is its eight bins, four in each input state by the `tdc_bin_l35` rows. A probe of the
+stage's deck at tt, 27 C, 1.2 V that also integrated the other supply (run by hand and not kept)
+gave 53.8 fJ a period for `tdc_pulse`, so the stage and the pulse generator make 162.1 fJ of
+`clk_spine`'s 169.4 fJ, and CLK's buffer and the PULSE_N wiring over four bins the rest. The same
+probe at a 10 ps step moved the stage's delays and energy by under 0.06 %.
+
 ## Fit
 
 Every model is fitted by least squares on the relative error over all 15 supplies, from nine
@@ -117,8 +144,10 @@ starting points, with Vt kept below 0.88 V and a between 0.05 and 6. Its worst r
 to 1.5 V goes into `data/models.json` and `data/fit_report.txt`, and `data/plots/ELEMENT.png`
 shows the points and curves of each element.
 
-Of the 324 models, the 306 of the line, bin, launch and sample elements are all within 1.21 %
-(the worst is `tdc_bin_l70` at ss, -40 C, rising). Twelve of the 18 aperture models pass 2 %,
+Of the 378 models, the 360 of the line, bin, launch, sample and stage elements are all within
+1.26 % (the worst is `tdc_clock` at ss, -40 C, rising, at 1.4 V). The models and plots were
+written by `weydroopsizer fit` over every element on commit b0f0fe0, which left the models of
+the elements characterised before it unchanged. Twelve of the 18 aperture models pass 2 %,
 the worst 4.91 % (tt, -40 C, rising, at 1.0 V). The aperture does not fall smoothly with VDD:
 at tt, -40 C it drops 160 ps from 0.95 to 1.0 V and 62 ps from 1.0 to 1.05 V, and steps of 10 or
 20 ps gave the same shape, so the kinks are the latch's and not the search's. The size step has
