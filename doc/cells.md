@@ -54,9 +54,11 @@ cell.
 
 The signoff area counts the implant and well overhang of the rails, so it is a little more than
 width times row height. The cells that the tool characterises are described in
-`doc/characterisation.md`: `launch_path`, `clk_spine`, and copies of the line elements and bins at
-fixed W and at L of 0.35, 0.5 and 0.7 um (`dl_buffer_l50`, `tdc_bin_buffer_l70` and so on), which
-are the same drawings under their own names. The line elements and the bin's inverter take W and L from the command
+`doc/characterisation.md`: `launch_path`, `clk_spine`, one `tdc_clock` with its eight bins, and
+copies of the line elements and bins at fixed W and at L of 0.35, 0.5 and 0.7 um
+(`dl_buffer_l50`, `tdc_bin_buffer_l70` and so on) and of the bin at 0.64/1.28 and 1.0/2.0 um,
+L 0.35 um (`tdc_bin_w64_l35`, `tdc_bin_w100_l35`), which are the same drawings under their own
+names. The line elements and the bin's inverter take W and L from the command
 line (`make views ELEMENT_WN=... BIN_WP=...`), because the size step will choose them. The line
 elements have been checked at 0.42/1.0/0.35, 1.0/2.0/0.7 and 0.42/0.42/0.5 (Wn/Wp/L, um), and the
 bin at 0.5/1.0/0.35, 0.64/1.28/0.35, 1.0/2.0/0.35, 1.0/2.0/0.7 and 0.42/0.42/0.5. The bin is

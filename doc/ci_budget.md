@@ -1,7 +1,7 @@
 # CI budget
 
 CI must end within 60 minutes, and the plan's target for the whole sign-off run is 45 minutes
-(the plan, section CI time). Today CI builds and signs off 26 cells, runs two benches,
+(the plan, section CI time). Today CI builds and signs off 28 cells, runs two benches,
 `cell_current` 27 times and `launch` 36 times, and characterises every element again for
 `make models-check`. This
 document is renewed by every issue that adds a bench or a block, with the seconds measured on
@@ -9,7 +9,7 @@ the extracted netlists.
 
 ## Characterisation
 
-`make check` reruns the whole characterisation, 162 ngspice processes (18 elements, 3 corners,
+`make check` reruns the whole characterisation, 189 ngspice processes (21 elements, 3 corners,
 3 temperatures, 15 supplies each), then the fit, and compares both with the committed files. The
 full rerun fits the budget, so no subset is chosen. The wall time of the characterisation alone,
 on this machine (8 cores as `nproc` reports them, AMD EPYC), from the project's root after
@@ -20,9 +20,10 @@ on this machine (8 cores as `nproc` reports them, AMD EPYC), from the project's 
 | `/usr/bin/time -f %e weydroopsizer characterise --jobs 8` | 8 | 166.6 |
 | `/usr/bin/time -f %e weydroopsizer characterise --jobs 2 --no-extract --out build/char2 --runs build/characterise2` | 2 | 608.8 |
 
-Both ran on commit c9a5369's decks. The first wrote the committed data, and the second gave the
-same values within 0.5 % by `weydroopsizer compare`. The nine aperture searches are the longest
-runs, about a minute each, and start first.
+Both ran on commit c9a5369's decks, before the two wider bins and the spine stage added 27
+processes. The first wrote the committed data, and the second gave the same values within 0.5 %
+by `weydroopsizer compare`. The nine aperture searches are the longest runs, about a minute each,
+and start first.
 
 The whole of `.ci/run` on commit 689e6a9, in a fresh clone with a copy of the shared folder
 beside it, under `env -i` with only PATH, PDK_ROOT and an empty HOME set, took 379.4 s
