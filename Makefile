@@ -28,7 +28,7 @@ cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))
 # the layouts take their device tables from the schematic script
 LAYOUT_SOURCES := $(wildcard layout/*.py) cells/schematics.py
 
-.PHONY: views netlists layouts rules signoff test check characterise models-check clean FORCE
+.PHONY: views netlists layouts rules signoff test check characterise models-check sizing clean FORCE
 
 views: netlists layouts
 
@@ -57,6 +57,10 @@ models-check:
 	    --report build/fit_report.txt --plots build/plots
 	weydroopsizer compare data/characterisation build/characterisation \
 	    --models data/models.json build/models.json
+
+# the sizing, from the committed models; the tests hold the committed file to a fresh run
+sizing:
+	weydroopsizer size --mv-per-bin 10 --plots doc/figures
 
 # our own device rules on every netlist built: element devices lvt at L 0.35 um or more, W 0.42 um
 # or more, no m= on our subcircuits

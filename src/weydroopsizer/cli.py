@@ -3,8 +3,9 @@
 import argparse
 import os
 import sys
+import time
 
-from weydroopsizer import __version__, compare, corners, data, fit
+from weydroopsizer import __version__, compare, corners, data, fit, size
 from weydroopsizer.characterise import CharacteriseError, characterise
 from weydroopsizer.elements import ELEMENTS
 
@@ -12,6 +13,7 @@ DATA = os.path.join("data", "characterisation")
 MODELS = os.path.join("data", "models.json")
 PLOTS = os.path.join("data", "plots")
 REPORT = os.path.join("data", "fit_report.txt")
+SIZING = os.path.join("sizing", "droop_sensor.json")
 
 
 def positive(text):
@@ -76,6 +78,52 @@ def add_compare(commands):
                         help="elements to compare (default: those in the fresh folder)")
 
 
+def add_size(commands):
+    parser = commands.add_parser(
+        "size", help="size the sensor for a requested step from the committed models",
+        description="Searches every pair of line and bin element, line length, reference tap and "
+                    "bin count up to 64, keeps the candidates that meet every condition at every "
+                    "corner and temperature, and writes the one whose step at 1.2 V, tt, 27 C is "
+                    "nearest the request, then the least current.")
+    parser.add_argument("--mv-per-bin", type=float, required=True, help="requested step at 1.2 V, tt, 27 C")
+    parser.add_argument("--vmin", type=float, default=1.0, help="lowest supply of the range, V (default: 1.0)")
+    parser.add_argument("--vmax", type=float, default=1.5, help="highest supply of the range, V (default: 1.5)")
+    parser.add_argument("--max-bins", type=int, default=64, help="most bins (default: 64)")
+    parser.add_argument("--clock-mhz", type=float, default=100.0, help="sample clock (default: 100)")
+    parser.add_argument("--current-ua", type=float, default=450.0,
+                        help="predicted current at ff, 125 C, 1.2 V, allowances included (default: 450)")
+    parser.add_argument("--models", default=MODELS, help=f"models file (default: {MODELS})")
+    parser.add_argument("--data", default=DATA, help=f"folder of the CSV files (default: {DATA})")
+    parser.add_argument("--spec", default=corners.SPEC, help="the specification, for its corners and limits")
+    parser.add_argument("--out", default=SIZING, help=f"sizing file (default: {SIZING})")
+    parser.add_argument("--plots", metavar="FOLDER", help="write size_codes.png and size_step_current.png there")
+
+
+def command_line(args):
+    return (f"weydroopsizer size --mv-per-bin {args.mv_per_bin:g} --vmin {args.vmin:.2f} --vmax {args.vmax:.2f} "
+            f"--max-bins {args.max_bins} --clock-mhz {args.clock_mhz:g} --current-ua {args.current_ua:g}")
+
+
+def run_size(args):
+    started = time.perf_counter()
+    request = size.Request(args.mv_per_bin, args.vmin, args.vmax, args.max_bins, args.clock_mhz, args.current_ua)
+    limits = size.spec_limits(args.spec)
+    size.validate(request, limits)
+    library = size.load(args.models, args.data, args.spec)
+    result = size.search(library, request, limits)
+    searched = time.perf_counter() - started
+    if result.winner is None:
+        raise size.SizeError(size.binding(result, limits))
+    document = size.describe(result, limits, command_line(args))
+    print(size.summary(result, document))
+    if args.plots:
+        size.plots(result, document, args.plots)
+    size.write(args.out, document)
+    print(f"evaluated {len(result.pairs)} element pairs x {size.MAX_STAGES} line lengths at "
+          f"{len(result.points)} corner and temperature points ({result.evaluated} in all, covering "
+          f"{result.covered} candidates with every tap and bin count) in {searched:.2f} s; wrote {args.out}")
+
+
 def run_characterise(args):
     names = args.elements
     corner_names = args.corners
@@ -119,13 +167,16 @@ def main(argv=None):
     add_characterise(commands)
     add_fit(commands)
     add_compare(commands)
+    add_size(commands)
     args = parser.parse_args(argv)
     try:
         if args.command == "characterise":
             return run_characterise(args) or 0
         if args.command == "fit":
             return run_fit(args) or 0
+        if args.command == "size":
+            return run_size(args) or 0
         return run_compare(args)
-    except (CharacteriseError, corners.CornerError, data.DataError, fit.FitError) as error:
+    except (CharacteriseError, corners.CornerError, data.DataError, fit.FitError, size.SizeError) as error:
         print(f"weydroopsizer {args.command}: {error}", file=sys.stderr)
         return 1
