@@ -52,7 +52,11 @@ O3, B1 and B4) are covered in part by what exists now, and the column says how f
        an edge that has not reached the chain would then read as a high code.
      - Size-step pytest of the tap condition. ``vsweep`` at all nine corner and temperature
        pairs.
-     - Waits for the size step and for ``vsweep``.
+     - In part: the size step keeps a tap only where the measured edge reaches it one set-up
+       before the reference latch's sampling instant and the next edge one set-up after it,
+       from 0.9 V to 1.5 V at every pair (``test_tap_window_holds_one_set_up_either_side_of_the_sampling_instant``
+       and the tap cases of ``tests/test_size.py``; the winner's worst margin is 1280 ps,
+       doc/sizing.md). Waits for ``vsweep``.
    * - O2, L3, B3
      - The launch path (input buffer and toggle) and the sample path (CLK buffer, spine and
        the sampler) move with VDD as much as the line does, but the tool's k(V) left them out.
@@ -69,8 +73,10 @@ O3, B1 and B4) are covered in part by what exists now, and the column says how f
      - In part: ``launch_path``, ``clk_spine`` and the aperture of ``tdc_latch`` are drawn,
        signed off and characterised with both edges apart (doc/characterisation.md). The
        launch path now takes both polarities through the same stages, and its rise and fall
-       differ by 35 ps (0.095 bins) at ss, -40 C, 1.0 V (D2 below). Waits for the size step and
-       for ``vsweep``.
+       differ by 35 ps (0.095 bins) at ss, -40 C, 1.0 V (D2 below). The size step predicts k(V)
+       with all of them, each edge with its own model, and holds the split under one bin at
+       every sweep supply (0.33 bins at worst for the winner, doc/sizing.md). Waits for
+       ``vsweep``, whose prediction and polarity_split rows cover it.
    * - O3, L2, B2
      - Logic on standard-threshold devices cannot meet the 10 ns period at ss, -40 C, 1.0 V.
      - FO4 is 1.39 ns there (sim), a flop's clock-to-Q about 2.7 ns and a mux level 2 to
@@ -133,7 +139,10 @@ O3, B1 and B4) are covered in part by what exists now, and the column says how f
        mean loaded delay of 374 ps at ss -40 C and 367 ps at ss 125 C, 1.0 V, and at
        1.0/2.0 um 261 and 266 ps (``cell_current`` bench, doc/cells.md). Inverter and
        buffer bins are characterised with their latch and route at L 0.35, 0.5 and 0.7 um
-       (doc/characterisation.md). Waits for the size step's gap test and ``vsweep`` at ss.
+       (doc/characterisation.md), and so are the 0.64/1.28 and 1.0/2.0 um inverter bins. The
+       size step's gap check uses the loaded positions at every pair (``tests/test_size.py``),
+       and with it no candidate reaches 64 bins within the current limit. Waits for ``vsweep``
+       at ss.
    * - B4
      - The sign-off run as planned cannot end within 60 minutes.
      - About 336 CPU minutes of benches before extraction (``vsweep`` 121, ``rfpattern``
@@ -165,8 +174,10 @@ O3, B1 and B4) are covered in part by what exists now, and the column says how f
      - Row supply_current at ff 125 C. The project's own rows for the current of a bin and
        of a flop. The tally in the block notes.
      - In part: the project's rows bin_current and dff_current pass at every corner and
-       temperature on extracted cells (at most 3.40 and 3.25 uA, both at ff 125 C). Waits for
-       the size step's current prediction and ``monitor``.
+       temperature on extracted cells (at most 3.40 and 3.25 uA, both at ff 125 C). The size
+       step predicts the current at ff 125 C from the characterised energy and leakage of every
+       drawn cell and the plan's allowances, and keeps candidates within 450 uA (406 uA for the
+       winner, doc/sizing.md, with one item worked by hand). Waits for ``monitor``.
 
 Second review: vsweep, encoder and calibration
 ==============================================
@@ -343,10 +354,20 @@ R2-8, and change 2 exposes R2-6. No limit of the specification table is eased by
 
 Some points are left open. The next edge's margin at tap R at 1.5 V needs the line, R and the
 sample path from the size step, so we could only show that a single launch cannot see it. The
+size step now checks it (tap condition, doc/sizing.md). The
 CI figures are hand figures at the plan's rate until the CI budget table holds measured
 seconds. The absolute bin delay depends on the drawn flop input and route (ours was 350 ps
 where the plan expects about 300 ps), and the cases above move with it, so each must be run
 again on the extracted bin once it exists.
+
+None of R2-1 to R2-9 is covered in full yet, and each has its ``review:`` row on
+``signoff/pending``. R2-6 is covered in part: the size step checks the gap at the supply where
+each polarity's position crosses 0, at every pair, against M/2 for the centred search of D1
+rather than the 32 bins above, and its pytest works the gap against the search over every edge
+position. The multi-launch ``vsweep`` run waits. R2-8 is covered in part: the size step takes the
+lower of the two polarities' codes in calibration and holds the higher polarity's code at vmax,
+one setting later, to M - 1 (the top condition, ``tests/test_size.py``). The search on alternating
+code tables and ``vsweep`` wait.
 
 Third review: sampling latches and the current budget
 =====================================================
@@ -397,7 +418,9 @@ name the runs that cover each finding now, all on extracted cells.
        ``monitor`` idd_ua.
      - In part: bin_current (at most 3.40 uA) and dff_current (at most 3.25 uA) pass at every
        corner and temperature. The drawn bin, 48 of them 163 uA at ff 125 C, fits the M = 48
-       line. Waits for the size step and ``monitor``.
+       line. The size step's current prediction carries the table per M as its allowances
+       (doc/sizing.md, Current). It predicts a bin with its capture and an eighth of a spine
+       stage at 3.06 uA, 10 % under the 3.40 uA of bin_current. Waits for ``monitor``.
    * - C3
      - The per-cell targets rested on a schematic.
      - The 2.9 uA schematic bin is 2.05 uA of switching and 0.86 uA of leakage. Extraction
@@ -463,7 +486,11 @@ short model of the search. The plan carries every fix, and no limit was eased.
        edge's separation for the worse launch polarity.
      - A test of the centred search over every k for a gap just above and just below its
        limit. ``vsweep`` at ss, -40 C.
-     - Waits for the size step and the encoder.
+     - In part: the size step checks g > M/2 for the worse polarity at the code-0 supply, and
+       ``tests/test_size.py`` works the centred search over every edge position for a gap just
+       above M/2 and just below the search's own limit (M/2 - 1 for even M from 32), with
+       ``tests/test_encoder.py`` holding that limit to every edge and older-edge pair. Waits for
+       the encoder and ``vsweep`` at ss, -40 C.
    * - D2
      - The launch path alone splits the two polarities by more than a bin.
      - ``launch_path`` OUT rise/fall 4207/3477 ps at ss, -40 C, 1.0 V (730 ps, 1.95 bins of

@@ -282,3 +282,28 @@ def test_tap_window_holds_one_set_up_either_side_of_the_sampling_instant():
     # stage 2's output sees the measured edge at 200 ps less the phase; the worse set-up is 30 ps
     assert least[2] == pytest.approx(200 + 2 * 30 - 1000)
     assert greatest[2] == pytest.approx(REQUEST.period_ps + 200 - 1000)
+
+
+def test_datasheet_table_is_the_committed_sizing():
+    document = json.load(open(SIZING))
+    sweep = document["sweep_v"]
+    columns = [sweep.index(v) for v in (1.0, 1.25, 1.5)]
+    rows = {}
+    for line in open(os.path.join(ROOT, "doc", "datasheet.md")):
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 10 and cells[0] in document["points"]:
+            rows[cells[0], cells[1]] = cells[2:]
+    assert len(rows) == 9
+    for corner, temperatures in document["points"].items():
+        for temperature, point in temperatures.items():
+            codes = [f"{point['codes']['rise'][i]} / {point['codes']['fall'][i]}" for i in columns]
+            steps = [f"{point['steps_mv_per_bin'][k]:g}" for k in ("1.10", "1.20", "1.30", "1.40")]
+            assert rows[corner, temperature] == [str(point["setting"]), *codes, *steps]
+
+
+def test_plots_are_written(tmp_path):
+    folder = tmp_path / "figures"
+    assert cli.main(["size", "--mv-per-bin", "12", "--models", MODELS, "--data", DATA, "--spec", SPEC,
+                     "--out", str(tmp_path / "sizing.json"), "--plots", str(folder)]) == 0
+    for name in ("size_codes.png", "size_step_current.png"):
+        assert (folder / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"

@@ -7,9 +7,16 @@ and two drawn blocks prove it: the sensor, and a dual-port 16 x 8 register file 
 codes and high and low watermarks. The specification table is
 `signoff/droop_monitor.limits.toml`, a locked copy that is never edited here.
 
-The work so far is the leaf cells that every block stands on, and the first two steps of the
-sizing tool: characterisation of every element of the sensor on its extracted netlist, and the
-delay models fitted to it. The size step and the blocks come next, and `signoff/pending` lists
+To size the sensor from a fresh clone with the committed models (no simulator needed):
+
+    python3 -m venv build/venv && build/venv/bin/pip install . && build/venv/bin/weydroopsizer size --mv-per-bin 10
+
+It prints the best candidates and what binds the request, and writes `sizing/droop_sensor.json`
+(doc/sizing.md; the predicted datasheet is doc/datasheet.md).
+
+The work so far is the leaf cells that every block stands on, and the first three steps of the
+sizing tool: characterisation of every element of the sensor on its extracted netlist, the delay
+models fitted to it, and the size step. The blocks come next, and `signoff/pending` lists
 everything of the specification that is not built or not met yet.
 
 | cell | contents |
@@ -57,9 +64,11 @@ matplotlib:
 | `weydroopsizer characterise` | the extracted netlists of the element cells (it runs `signoff extract` first) | `data/characterisation/ELEMENT.csv`: rise and fall delay, energy per transition and leakage, VDD 0.9 to 1.6 V, tt ss ff, -40 27 125 C |
 | `weydroopsizer fit` | the characterisation | `data/models.json` (t = k V / (V - Vt)^a for each element, corner, temperature and edge, with its worst residual from 1.0 to 1.5 V), `data/fit_report.txt`, `data/plots/ELEMENT.png` |
 | `weydroopsizer compare` | two characterisations and two model files | the differences past 0.5 % |
+| `weydroopsizer size --mv-per-bin 10` | `data/models.json`, the energy and leakage in `data/characterisation/`, the specification's limits | `sizing/droop_sensor.json`: elements, line length, tap, bins, launch-phase setting, predicted codes, steps and current, a correction table, the ranking; with `--plots DIR`, `size_codes.png` and `size_step_current.png` |
 
-`make characterise` builds the views and writes the committed data again. The files in `data/`
-are generated, and say so. What each element is and how it is simulated is in
+`make characterise` builds the views and writes the committed data again, and `make sizing`
+writes the committed sizing and the datasheet's figures in `doc/figures/`. The files in `data/`
+and `sizing/` are generated, and say so. What each element is and how it is simulated is in
 `doc/characterisation.md`.
 
 ## Build and test

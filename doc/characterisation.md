@@ -12,8 +12,8 @@ to 1.6 V in 50 mV steps. `weydroopsizer fit` then fits the alpha-power model
 
     t = k V / (V - Vt)^a
 
-to each element, corner, temperature and edge. The size step will read `data/models.json` for
-delays and `data/characterisation/*.csv` for energy and leakage.
+to each element, corner, temperature and edge. The size step (doc/sizing.md) reads
+`data/models.json` for delays and `data/characterisation/*.csv` for energy and leakage.
 
 ## Elements
 

@@ -65,6 +65,20 @@ reads the edges after it. The ngspice process of one run, started by hand in its
 36 runs take about 120 s of one core, about a minute on 2 cores. `signoff sim` of one run, with
 its own extraction, takes 6 to 7 s.
 
+## The size step
+
+The size step runs in the tests twice (the committed sizing made again, and the search that the
+other size tests read), about 1 s each. It is timed with
+
+    /usr/bin/time -f %e weydroopsizer size --mv-per-bin 10 --out build/droop_sensor.json
+
+On commit 9c6127f, three runs on this machine took 1.28, 1.09 and 1.06 s for the whole process,
+and the search inside it (loading the models, and every pair at every corner and temperature,
+as the command prints it) 0.54, 0.50 and 0.48 s. The search evaluates 72 element pairs at 64
+line lengths at 9 corner and temperature points, 41,472 evaluations, which cover 9,135,360
+candidates with every tap and bin count, so about 80,000 evaluations and 18 million candidates a
+second at 0.50 s. The goal of the whole search in under a second is met.
+
 ## Earlier steps
 
 The table below predates the `cell_current` bench and the new cells. Its views, device rules,

@@ -1,7 +1,7 @@
 # Droop sensor: rules for the parts still to build
 
 The sensor itself (line, TDC chain, encoder, code register) and its `vsweep` bench are not built
-yet. A second review of the plan (doc/design_review.rst, findings R2-1 to R2-9) changed how the
+yet; the size step that sizes them is (doc/sizing.md). A second review of the plan (doc/design_review.rst, findings R2-1 to R2-9) changed how the
 encoder ends its search, how the launch phase is calibrated and how `vsweep` and `monitor` read
 codes. These rules hold for the parts when they are built, and each finding stays on
 `signoff/pending` until the part and its covering test exist.
@@ -23,11 +23,14 @@ the search at M-1 with bin M-1 at one. Bins 0 and M-1 travel with their own samp
 registered search stages to the code register, so that the rules never mix two samples. Both
 rules add about two gate levels after the last stage, which must close at ss, -40 C, 1.0 V.
 
-The search is exact while k + g > 31 for 0 < k <= 31 and k + g > 63 above. With the underflow
-rule this binds where the measured edge first passes bin 0, about two bins below 1.0 V, so the
-size step checks the gap at the supply where each polarity's predicted code is 0, at every corner
-and temperature, and keeps g of at least 32 bins there (R2-6). For a launch-to-sample time of
-12 ns that is a loaded bin of about 297 ps or less at 1.0 V, ss.
+For a bin count M below 64 the chain is centred in the search's 64 positions, with ones below it
+and zeros above it, so the first probe falls on bin M/2 - 1 and 32 - M/2 is taken off the result
+(D1). The search is then exact while the older edge lies more than about M/2 bins beyond the
+measured one (M/2 - 1 for even M from 32, by the encoder model in
+`src/weydroopsizer/encoder.py`). With the underflow rule this binds where the measured edge first
+passes bin 0, about two bins below 1.0 V, so the size step checks the gap at the supply where
+each polarity's predicted position crosses 0, at every corner and temperature, and keeps
+g > M/2 there for the worse polarity (R2-6, doc/sizing.md).
 
 ## Launch-phase calibration
 
