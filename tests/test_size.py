@@ -307,3 +307,12 @@ def test_plots_are_written(tmp_path):
                      "--out", str(tmp_path / "sizing.json"), "--plots", str(folder)]) == 0
     for name in ("size_codes.png", "size_step_current.png"):
         assert (folder / name).read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+@pytest.mark.parametrize("text", [None, "[[spec]\nname = ", '[[spec]]\nname = "span"\nmax = 64\n'])
+def test_missing_or_garbled_specification_stops(tmp_path, text):
+    spec = tmp_path / "limits.toml"
+    if text is not None:
+        spec.write_text(text)
+    with pytest.raises(size.SizeError):
+        size.spec_limits(str(spec))

@@ -15,15 +15,19 @@ class CornerError(Exception):
     pass
 
 
-def read_corners(path=SPEC):
-    """The specification's corners: name to (process, res, cap)."""
+def read_spec(path=SPEC):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
         raise CornerError(f"{path}: no such file") from None
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
+
+
+def read_corners(path=SPEC):
+    """The specification's corners: name to (process, res, cap)."""
+    table = read_spec(path)
     corners = {}
     for entry in table.get("corner", []):
         try:

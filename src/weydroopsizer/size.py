@@ -5,7 +5,6 @@ import dataclasses
 import json
 import math
 import os
-import tomllib
 
 import numpy as np
 
@@ -43,7 +42,6 @@ REGISTER_FILE_UA = 55.0
 
 RANKED = 10
 CONDITIONS = ("tap", "step", "polarity", "gap", "span", "top", "current")
-LIMITS_FILE = os.path.join("signoff", "droop_monitor.limits.toml")
 GENERATED = "weydroopsizer size"
 
 
@@ -73,15 +71,12 @@ def on_grid(value, step):
     return abs(value / step - round(value / step)) < 1e-6
 
 
-def spec_limits(path=LIMITS_FILE):
+def spec_limits(path=corners.SPEC):
     """The step row's bounds and the span row's bin count, from the specification."""
     try:
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
-    except FileNotFoundError:
-        raise SizeError(f"{path}: no such file") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SizeError(f"{path}: {error}") from None
+        table = corners.read_spec(path)
+    except corners.CornerError as error:
+        raise SizeError(str(error)) from None
     rows = {row.get("name"): row for row in table.get("spec", [])}
     try:
         return {"step_min": float(rows["step_1v2"]["min"]), "step_max": float(rows["step_1v2"]["max"]),
