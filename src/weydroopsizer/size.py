@@ -90,8 +90,8 @@ def validate(request, limits):
         raise SizeError(f"--mv-per-bin {request.mv_per_bin:g} lies outside the specification's "
                         f"{limits['step_min']:g} to {limits['step_max']:g} mV/bin at 1.2 V")
     if not (1.0 <= request.vmin <= 1.1 and on_grid(request.vmin, SWEEP_STEP_V)):
-        raise SizeError(f"--vmin {request.vmin:g}: 1.0 to 1.1 V in 50 mV steps, so that the tap "
-                        f"is checked 100 mV lower within the models' range")
+        raise SizeError(f"--vmin {request.vmin:g}: 1.0 to 1.1 V in 50 mV steps, above the 0.9 V "
+                        f"from which the tap is checked")
     if not (1.3 <= request.vmax <= 1.6 and on_grid(request.vmax, SWEEP_STEP_V)):
         raise SizeError(f"--vmax {request.vmax:g}: 1.3 to 1.6 V in 50 mV steps")
     if not 2 * LEAST_BINS <= request.max_bins <= limits["span_max"]:
