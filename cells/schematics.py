@@ -180,6 +180,74 @@ LAUNCH_PATH = [
     ("MP12", "p", "OUT", "sb", "VDD", 0.84, 0.35),
 ]
 
+# encoder leaf cells, lvt at near-minimum width, since every one sits on the search's path
+GATE_N, GATE_P = (0.42, 0.15), (0.84, 0.35)
+
+
+def gate(name, kind, drain, gate_net, source):
+    return (name, kind, drain, gate_net, source, *(GATE_N if kind == "n" else GATE_P))
+
+
+INV = [gate("MN1", "n", "Y", "A", "VSS"), gate("MP1", "p", "Y", "A", "VDD")]
+
+NAND2 = [
+    gate("MN1", "n", "Y", "A", "ns"),
+    gate("MN2", "n", "ns", "B", "VSS"),
+    gate("MP1", "p", "Y", "A", "VDD"),
+    gate("MP2", "p", "Y", "B", "VDD"),
+]
+
+NOR2 = [
+    gate("MN1", "n", "Y", "A", "VSS"),
+    gate("MN2", "n", "Y", "B", "VSS"),
+    gate("MP1", "p", "ps", "A", "VDD"),
+    gate("MP2", "p", "Y", "B", "ps"),
+]
+
+# xor2: Y = not(A.B + ab.bb), an AOI22 on the inputs and their complements
+XOR2 = [
+    gate("MN1", "n", "ab", "A", "VSS"),
+    gate("MP1", "p", "ab", "A", "VDD"),
+    gate("MN2", "n", "bb", "B", "VSS"),
+    gate("MP2", "p", "bb", "B", "VDD"),
+    gate("MN3", "n", "Y", "A", "n1"),
+    gate("MN4", "n", "n1", "B", "VSS"),
+    gate("MN5", "n", "Y", "ab", "n2"),
+    gate("MN6", "n", "n2", "bb", "VSS"),
+    gate("MP3", "p", "pm", "A", "VDD"),
+    gate("MP4", "p", "pm", "B", "VDD"),
+    gate("MP5", "p", "Y", "ab", "pm"),
+    gate("MP6", "p", "Y", "bb", "pm"),
+]
+
+# mux2: Y = B when S is high, else A. Two tristate inverters share x, with the select devices
+# next to x, and the cell buffers its own select.
+MUX2 = [
+    gate("MN1", "n", "sb", "S", "VSS"),
+    gate("MP1", "p", "sb", "S", "VDD"),
+    gate("MN2", "n", "na", "A", "VSS"),
+    gate("MN3", "n", "x", "sb", "na"),
+    gate("MP2", "p", "pa", "A", "VDD"),
+    gate("MP3", "p", "x", "S", "pa"),
+    gate("MN4", "n", "nb", "B", "VSS"),
+    gate("MN5", "n", "x", "S", "nb"),
+    gate("MP4", "p", "pb", "B", "VDD"),
+    gate("MP5", "p", "x", "sb", "pb"),
+    gate("MN6", "n", "Y", "x", "VSS"),
+    gate("MP6", "p", "Y", "x", "VDD"),
+]
+
+# what each cell does as logic, for the test that evaluates a typed-out block; a register passes
+# its sample through, because the test follows one sample from the latches to CODE
+LOGIC = {
+    "inv": lambda A: {"Y": 1 - A},
+    "nand2": lambda A, B: {"Y": 1 - (A & B)},
+    "nor2": lambda A, B: {"Y": 1 - (A | B)},
+    "xor2": lambda A, B: {"Y": A ^ B},
+    "mux2": lambda A, B, S: {"Y": B if S else A},
+    "dff": lambda D, CLK: {"Q": D},
+}
+
 # clk_spine: CLK's input buffer ahead of tdc_pulse
 CLK_BUFFER = input_buffer("CLK", "cb", "ck")
 
@@ -249,6 +317,11 @@ def fixed_cells():
         "tdc_clock": ([("PULSE_N", "in"), ("P", "out"), ("PB", "out")], CLOCK, []),
         "dff": ([("D", "in"), ("CLK", "in"), ("Q", "out")], DFF, []),
         "launch_path": ([("LAUNCH", "in"), ("OUT", "out")], LAUNCH_PATH, []),
+        "inv": ([("A", "in"), ("Y", "out")], INV, []),
+        "nand2": ([("A", "in"), ("B", "in"), ("Y", "out")], NAND2, []),
+        "nor2": ([("A", "in"), ("B", "in"), ("Y", "out")], NOR2, []),
+        "xor2": ([("A", "in"), ("B", "in"), ("Y", "out")], XOR2, []),
+        "mux2": ([("A", "in"), ("B", "in"), ("S", "in"), ("Y", "out")], MUX2, []),
         "clk_spine": ([("CLK", "in"), ("IN", "in"), ("OUT", "out"), ("P", "out"), ("PB", "out")],
                       CLK_BUFFER, spine_instances()),
     }
@@ -271,9 +344,9 @@ def fmt(value):
     return f"{value:g}"
 
 
-def schematic(name, ports, devices, instances):
+def schematic(name, ports, devices, instances, note=NOTE):
     lines = [HEADER, "G {}\n", "K {}\n", "V {}\n", "S {}\n", "E {}\n"]
-    lines.append(f"T {{{name}: {NOTE}}} 0 -400 0 0 0.4 0.4 {{}}\n")
+    lines.append(f"T {{{name}: {note}}} 0 -400 0 0 0.4 0.4 {{}}\n")
     label = 0
 
     def lab(x, y, net, right):

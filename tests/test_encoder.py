@@ -57,3 +57,68 @@ def test_padding_above_alone_needs_a_32_bin_gap():
 def test_garbled_patterns_fail(values, bins):
     with pytest.raises(encoder.EncoderError):
         encoder.code(values, bins)
+
+
+# the model from the latches' Q and REF, as the hardware sees them
+
+import json
+import math
+import os
+
+SIZING = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "sizing", "droop_sensor.json")
+SIZED_BINS = json.load(open(SIZING))["sensor"]["bins"]
+
+
+def latches(bins, edge, gap, ref, parity=0):
+    """The latches' Q for a measured edge at position `edge` (bins) and the older edge `gap` bins
+    beyond it, positions taken as whole bins passed, in a chain of inverting bins."""
+    passed = [1 if j < math.floor(edge) or j >= math.floor(edge + gap) else 0 for j in range(bins)]
+    return [p ^ ref ^ (j % 2) ^ parity for j, p in enumerate(passed)]
+
+
+@pytest.mark.parametrize("bins", [40, 48, SIZED_BINS, 64])
+@pytest.mark.parametrize("ref", [0, 1])
+def test_model_is_exact_just_above_the_gap_limit_and_wrong_a_few_bins_below(bins, ref):
+    gap = encoder.least_gap(bins)
+    for edge in range(1, bins):
+        assert encoder.code_from_latches(latches(bins, edge + 0.5, gap + 0.5, ref), ref, bins) == edge
+    wrong = [edge for edge in range(1, bins)
+             if encoder.code_from_latches(latches(bins, edge, gap - 3, ref), ref, bins) != edge]
+    assert wrong
+
+
+def test_padding_above_alone_needs_32_bins_whatever_the_count():
+    def above_only(values, bins):
+        return encoder.search(list(values) + [0] * (encoder.POSITIONS - bins))
+
+    for bins in (40, 48, SIZED_BINS, 64):
+        for edge in range(1, min(bins - 32, 32)):
+            assert above_only(pattern(bins, edge, edge + 32), bins) == edge
+        assert any(above_only(pattern(bins, edge, edge + 29), bins) != edge for edge in range(1, 31))
+
+
+@pytest.mark.parametrize("ref", [0, 1])
+def test_end_rules_on_the_latches(ref):
+    assert encoder.code_from_latches(latches(64, -3.5, 34, ref), ref, 64) == 0
+    for bins in (40, 48, SIZED_BINS, 64):
+        gap = bins / 2 + 1
+        assert encoder.code_from_latches(latches(bins, bins, gap, ref), ref, bins) == bins
+        assert encoder.code_from_latches(latches(bins, bins - 1, gap, ref), ref, bins) == bins - 1
+        assert encoder.code_from_latches(latches(bins, 2, gap, ref), ref, bins) == 2
+
+
+@pytest.mark.parametrize("bins", [40, 48, SIZED_BINS, 64])
+def test_a_bubble_next_to_the_edge_reads_within_a_bin(bins):
+    gap = bins // 2 + 1
+    for edge in range(2, bins - 2):
+        for bubble in (edge - 1, edge):
+            values = latches(bins, edge, gap, 0)
+            values[bubble] ^= 1
+            assert abs(encoder.code_from_latches(values, 0, bins) - edge) <= 1
+
+
+@pytest.mark.parametrize("values, ref", [([0] * 47, 0), ([0] * 48 + [1], 0), ([0] * 47 + [2], 0),
+                                         ([0] * 48, 2), ([0] * 47 + [0.0], 0), ([0] * 47 + [None], 0)])
+def test_garbled_latches_fail(values, ref):
+    with pytest.raises(encoder.EncoderError):
+        encoder.code_from_latches(values, ref, 48)

@@ -3,6 +3,7 @@ positions with the chain centred in them, and the end rules of doc/sensor.md."""
 
 POSITIONS = 64
 LEVELS = 6
+CODE_BITS = 7
 
 
 class EncoderError(Exception):
@@ -14,14 +15,34 @@ def offset(bins):
     return POSITIONS // 2 - bins // 2
 
 
+def bit(value):
+    if isinstance(value, float) or value not in (0, 1):
+        raise EncoderError(f"{value!r} is neither 0 nor 1")
+    return int(value)
+
+
 def check(pattern, bins):
     if not 2 <= bins <= POSITIONS:
         raise EncoderError(f"{bins} bins: the search covers 2 to {POSITIONS}")
     if len(pattern) != bins:
         raise EncoderError(f"{len(pattern)} values for {bins} bins")
     for value in pattern:
-        if value not in (0, 1) or isinstance(value, float):
-            raise EncoderError(f"{value!r} is neither 0 nor 1")
+        bit(value)
+
+
+def compare(latches, ref, inverting=True, parity=0):
+    """The compared pattern from the latches' Q: 1 where the measured edge has passed. A bin
+    reads its passed level as REF does, inverted at odd bins when the bins invert, and inverted
+    everywhere when `parity` is 1 (an inverting line with an odd count of stages from the tap
+    to the chain)."""
+    ref, parity = bit(ref), bit(parity)
+    return [bit(q) ^ ref ^ (j % 2 if inverting else 0) ^ parity for j, q in enumerate(latches)]
+
+
+def code_from_latches(latches, ref, bins, inverting=True, parity=0):
+    """The code the hardware gives for one sample of the latches and REF."""
+    check(latches, bins)
+    return code(compare(latches, ref, inverting, parity), bins)
 
 
 def probes(position):
@@ -48,7 +69,8 @@ def code(pattern, bins):
     check(pattern, bins)
     low = offset(bins)
     padded = [1] * low + list(pattern) + [0] * (POSITIONS - low - bins)
-    found = search(padded) - low
+    # the hardware subtracts the offset in CODE_BITS bits
+    found = (search(padded) - low) % (1 << CODE_BITS)
 
     # underflow first, then overflow
     if pattern[0] == 0:
