@@ -104,7 +104,9 @@ O3, B1 and B4) are covered in part by what exists now, and the column says how f
        review narrowed this to a search that ends at M-1 (R2-9), with underflow first (R2-5).
      - pytest of sweeps that end at 63, at 64 and 64, and reach 64 at 1.5 V. Row
        span_unclipped.
-     - Waits for the encoder and ``vsweep``.
+     - In part: the encoder model and the typed-out block give M when every bin reads one and
+       M - 1 for an edge at M - 1 (``tests/test_encoder.py``, ``tests/test_encoder_logic.py``).
+       Waits for ``vsweep`` and its sweep tests.
    * - O5, L4
      - Nothing checked a read of the word being written, or the logger's path from the code
        to the register file.
@@ -367,7 +369,11 @@ rather than the 32 bins above, and its pytest works the gap against the search o
 position. The multi-launch ``vsweep`` run waits. R2-8 is covered in part: the size step takes the
 lower of the two polarities' codes in calibration and holds the higher polarity's code at vmax,
 one setting later, to M - 1 (the top condition, ``tests/test_size.py``). The search on alternating
-code tables and ``vsweep`` wait.
+code tables and ``vsweep`` wait. R2-5 and R2-9 are covered in part: the encoder model applies
+underflow first and then overflow, and the typed-out ``tdc_encoder`` carries bins 0 and M - 1
+through its stage registers with their own sample and gives the model's code for every valid
+pattern (``tests/test_encoder.py`` with the patterns above, ``tests/test_encoder_logic.py``). The
+encoder's bench waits.
 
 Third review: sampling latches and the current budget
 =====================================================
@@ -489,8 +495,9 @@ short model of the search. The plan carries every fix, and no limit was eased.
      - In part: the size step checks g > M/2 for the worse polarity at the code-0 supply, and
        ``tests/test_size.py`` works the centred search over every edge position for a gap just
        above M/2 and just below the search's own limit (M/2 - 1 for even M from 32), with
-       ``tests/test_encoder.py`` holding that limit to every edge and older-edge pair. Waits for
-       the encoder and ``vsweep`` at ss, -40 C.
+       ``tests/test_encoder.py`` holding that limit to every edge and older-edge pair. The
+       typed-out encoder centres the chain and gives the model's code for every valid pattern.
+       Waits for ``vsweep`` at ss, -40 C.
    * - D2
      - The launch path alone splits the two polarities by more than a bin.
      - ``launch_path`` OUT rise/fall 4207/3477 ps at ss, -40 C, 1.0 V (730 ps, 1.95 bins of
@@ -529,7 +536,10 @@ short model of the search. The plan carries every fix, and no limit was eased.
      - A pytest evaluates the generated encoder netlist as logic, cell by cell, over every valid
        pattern (every k, both reference values, every gap from the limit up) against the model.
      - That test.
-     - Waits for the encoder.
+     - Covered: ``tests/test_encoder_logic.py`` evaluates the typed-out ``tdc_encoder`` netlist
+       (54 bins) over 3,186 patterns against the model in CI, and the fault
+       ``encoder_swapped_mux``, which swaps two mux inputs in the generator, makes it fail
+       (doc/sensor.md, Encoder).
    * - D5
      - polarity_split is not measured at 1.25 V.
      - The row asks for both polarities at 1.0, 1.25 and 1.5 V at least, and only the

@@ -122,3 +122,11 @@ def test_a_bubble_next_to_the_edge_reads_within_a_bin(bins):
 def test_garbled_latches_fail(values, ref):
     with pytest.raises(encoder.EncoderError):
         encoder.code_from_latches(values, ref, 48)
+
+
+def test_the_pattern_worked_in_the_sensor_notes():
+    passed = [1 if j < 20 or j >= 50 else 0 for j in range(54)]
+    values = [p ^ 1 ^ (j % 2) for j, p in enumerate(passed)]
+    assert [values[j] for j in (26, 10, 18, 22, 20, 19)] == [1, 0, 0, 1, 1, 1]
+    assert [probe - encoder.offset(54) for probe in encoder.probes(25)] == [26, 10, 18, 22, 20, 19]
+    assert encoder.code_from_latches(values, 1, 54) == 20

@@ -1,36 +1,76 @@
 # Droop sensor: rules for the parts still to build
 
-The sensor itself (line, TDC chain, encoder, code register) and its `vsweep` bench are not built
-yet; the size step that sizes them is (doc/sizing.md). A second review of the plan (doc/design_review.rst, findings R2-1 to R2-9) changed how the
-encoder ends its search, how the launch phase is calibrated and how `vsweep` and `monitor` read
-codes. These rules hold for the parts when they are built, and each finding stays on
-`signoff/pending` until the part and its covering test exist.
+The sensor itself (line, TDC chain, code register) and its `vsweep` bench are not built yet. The
+size step that sizes them is (doc/sizing.md), and so is the encoder as a typed-out schematic held
+to its model as logic (below). A second review of the plan (doc/design_review.rst, findings R2-1
+to R2-9) changed how the encoder ends its search, how the launch phase is calibrated and how
+`vsweep` and `monitor` read codes. These rules hold for the parts when they are built, and each
+finding stays on `signoff/pending` until the part and its covering test exist.
 
 ## Encoder
 
-The XNOR pattern reads ones from bin 0 up to the measured edge at k, then zeros, then ones again
-where the older edge sits at k + g. The binary search returns k while the older edge lies beyond
-every bin it probes, and two end rules follow it:
+The encoder compares each bin it selects with REF, so the measured edge reads as ones from bin 0
+up to the measured edge at k, then zeros, then ones again where the older edge sits at k + g. A
+bin j has passed when its latch's Q differs from REF for even j and equals it for odd j, because
+the inverting bins alternate and REF is taken from a line stage of the same sense as bin 0's
+input (for an inverting line with an odd count of stages from the tap to the chain, the other
+way round). The binary search returns k while the older edge lies beyond every bin it probes,
+and two end rules follow it:
 
 | pattern | code | finding |
 |---|---|---|
 | bin 0 reads zero | 0 (underflow), whatever the search returns | R2-5 |
 | the search ends at M-1 and bin M-1 reads one | M (overflow) | R2-9 |
 | otherwise | the search's result | |
+### The model and the block
 
-The underflow rule takes priority over the overflow rule, because an underflow pattern can end
-the search at M-1 with bin M-1 at one. Bins 0 and M-1 travel with their own sample through the
-registered search stages to the code register, so that the rules never mix two samples. Both
-rules add about two gate levels after the last stage, which must close at ss, -40 C, 1.0 V.
+`src/weydroopsizer/encoder.py` is the model: from the latches' Q, REF and M it returns the code the
+hardware gives, with the offset taken off in seven bits as the hardware does. `cells/tdc_encoder.py`
+types out `tdc_encoder` for the committed sizing (54 bins, so 5 positions of ones below the chain
+and 5 of zeros above it) from the leaf cells `inv`, `nand2`, `nor2`, `xor2` and `mux2` and the
+`dff`:
 
-For a bin count M below 64 the chain is centred in the search's 64 positions, with ones below it
-and zeros above it, so the first probe falls on bin M/2 - 1 and 32 - M/2 is taken off the result
-(D1). The search is then exact while the older edge lies more than about M/2 bins beyond the
-measured one (M/2 - 1 for even M from 32, by the encoder model in
-`src/weydroopsizer/encoder.py`). With the underflow rule this binds where the measured edge first
-passes bin 0, about two bins below 1.0 V, so the size step checks the gap at the supply where
-each polarity's predicted position crosses 0, at every corner and temperature, and keeps
-g > M/2 there for the worse polarity (R2-6, doc/sizing.md).
+| port | direction | meaning |
+|---|---|---|
+| T0 to T53 | in | the sampling latches' Q |
+| REF | in | the reference latch's Q |
+| CK | in | the stage registers' clock, rising edge |
+| CODE0 to CODE6 | out | the code, three CK edges after its sample |
+
+The search is split 2/2/2 over three registered stages. The first stage compares bin 26 (position
+31) and then bin 10 or 42 (position 15 or 47), and selects with 4:1 mux trees the 15 positions that
+the last four levels may probe. Its 20 registers take those two bits, the 15 positions, REF and
+bins 0 and 53. The second stage compares two positions of the window and keeps the three that the
+last two levels may probe (10 registers), and the third finds the last two bits, takes off the
+offset with a constant subtractor, applies the end rules, and registers CODE (7 registers). A
+position outside the chain takes REF or its complement, whichever compares to one below the chain
+and to zero above it, so no XNOR is needed per bin and only six compares are made. The block has
+170 instances: 64 `mux2`, 37 `dff`, 33 `inv`, 15 `xor2`, 15 `nand2` and 6 `nor2`.
+
+`tests/test_encoder_logic.py` reads the block's netlist as xschem writes it, evaluates it cell by
+cell with the function written beside each cell's schematic (`LOGIC` in `cells/schematics.py`,
+each register passing its sample), and compares every valid pattern with the model: the measured
+edge from four bins below bin 0 to past the last bin, the older edge from a gap of 28 bins (the
+size step's limit, more than M/2) up to beyond the chain, and both REF values, 3,186 patterns in
+all. The planted fault `tests/faults/encoder_swapped_mux.patch` swaps the two inputs of one mux in
+the generator, which LVS cannot see, and the test fails on 1,620 of the patterns.
+
+One pattern worked through the search: 54 bins, REF at 1, the measured edge past bins 0 to 19
+and the older edge past bins 50 to 53. The first zero is at position 25 (bin 20).
+
+| level | position probed | bin | its Q | compared | found so far |
+|---|---|---|---|---|---|
+| 1 | 31 | 26 | 1 | 0 | 0 |
+| 2 | 15 | 10 | 0 | 1 | 16 |
+| 3 | 16 + 7 = 23 | 18 | 0 | 1 | 24 |
+| 4 | 24 + 3 = 27 | 22 | 1 | 0 | 24 |
+| 5 | 24 + 1 = 25 | 20 | 1 | 0 | 24 |
+| 6 | 24 | 19 | 1 | 1 | 25 |
+
+Bin 0 reads one and the search does not end at bin 53, so the code is 25 - 5 = 20.
+
+The block's layout, its bench and timing table, and the load it puts on each latch's Q are not
+done yet (`signoff/pending`).
 
 ## Launch-phase calibration
 
