@@ -25,8 +25,9 @@ CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse 
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))
-# the layouts take their device tables from the schematic script
+# the layouts take their device tables from the schematic script, found on PYTHONPATH
 LAYOUT_SOURCES := $(wildcard layout/*.py) cells/schematics.py
+ASSEMBLE = PYTHONPATH=cells$${PYTHONPATH:+:$$PYTHONPATH} $(KLAYOUT_PYTHON) layout/assemble.py
 
 .PHONY: views netlists layouts rules signoff test check characterise models-check sizing clean FORCE
 
@@ -93,7 +94,7 @@ build/devices/list: $(LAYOUT_SOURCES) build/sizes
 	@mkdir -p build/devices
 	for cell in $(CELLS); do \
 	    sizes="$(SIZES)"; case $$cell in tdc_bin|tdc_bin_buffer) sizes="$(BIN_SIZES)";; esac; \
-	    $(KLAYOUT_PYTHON) layout/assemble.py $$cell $$sizes --devices build/devices/$$cell.list || exit 1; \
+	    $(ASSEMBLE) $$cell $$sizes --devices build/devices/$$cell.list || exit 1; \
 	done
 	sort -u build/devices/*.list > $@
 
@@ -108,7 +109,7 @@ layouts: $(CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: build/devices/stamp $(LAYOUT_SOURCES)
 	@mkdir -p build/gds
-	DEVICE_DIR=build/devices $(KLAYOUT_PYTHON) layout/assemble.py $* $(call cell_sizes,$*) --gds $@
+	DEVICE_DIR=build/devices $(ASSEMBLE) $* $(call cell_sizes,$*) --gds $@
 
 clean:
 	rm -rf build

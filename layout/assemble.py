@@ -2,14 +2,9 @@
 
 import argparse
 import importlib
-import os
-import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
-
-from row import MODELS, device_name  # noqa: E402
-from schematics import variants  # noqa: E402
+from row import MODELS, device_name
+from schematics import variants
 
 # cell: the module that draws it, with functions CELL and CELL_devices, both taking the
 # element's W and L

@@ -2,12 +2,11 @@
 
 import math
 
-from kit import LI_SPACE, M1_SPACE
+from kit import LI_SPACE, M1_SPACE, STRAP_HALF
 from row import (DIFF_GAP, LI1, MET1, N_BOTTOM, N_WIDTH_MAX, P_BOTTOM, RAIL, ROW_HEIGHT, Row,
                  gate_input, inverter_column, snap_width)
 
 CHANNEL_MID = (N_BOTTOM + N_WIDTH_MAX + P_BOTTOM) / 2
-STRAP_HALF = 0.085
 TRACK_HALF = 0.14
 # met1 track under the nfets, clear of the VSS rail and of the drain bars, which start 0.02 um
 # below the nfet diffusion

@@ -1,21 +1,12 @@
 """The low-energy rising-edge D flop."""
 
-import os
-import sys
+from kit import (DIFF_SPACE, LI1, LI_SPACE, M1_HALF, M1_SPACE, MCON, MET1, MET_EDGE, P_EDGE, POLY,
+                 POLY_FIELD, POLY_WIDTH, TRACK_HALF, contact, path, riser)
+from row import ROW_HEIGHT, Row, merge, on_grid, snap_width
+from schematics import DFF
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
-
-from kit import LI1, MCON, MET1, POLY  # noqa: E402
-from row import ROW_HEIGHT, Row, merge, on_grid, snap_width  # noqa: E402
-from schematics import DFF  # noqa: E402
-
-TRACK_HALF = 0.115
-PAD_HALF = 0.145
 LI_HALF = 0.085
-M1_HALF = 0.07
-M1_SPACE = 0.14
-LI_SPACE = 0.17
-DIFF_SPACE = 0.27
+N_PAD_POLY_HALF = 0.165
 
 # The nfets sit as high as their implant allows (its edge lands on the row's n-select edge at
 # 3.0 um). The channel holds one li1 lane, for clkb, between the nfet and pfet gate pads, so
@@ -23,11 +14,8 @@ DIFF_SPACE = 0.27
 N_DIFF_Y = 2.455
 P_DIFF_Y = 4.15
 
-# Edge clearances are half a spacing rule, for abutment. Pfets keep 0.18 um instead, which holds
-# their generated n-well inside the cell.
+# nfet diffusion, half a spacing rule from the cell edge
 N_EDGE = 0.135
-P_EDGE = 0.18
-MET_EDGE = 0.07
 
 # Neighbouring nfets keep their facing strips one mcon space apart, joined by a diffusion fill.
 # A strip shared at L 0.15 um would bring a gate pad within 0.2 um of the next gate, under the
@@ -37,11 +25,6 @@ N_STRIP_STEP = 0.36
 # MP5 sits this far right of MN5, so that the pfet chain's gates overlap all four nfet gates
 # they are bridged to in poly
 P_OFFSET = 0.09
-
-# poly on field keeps this far from diffusion (0.075 um rule)
-POLY_FIELD = 0.08
-POLY_WIDTH = 0.15
-N_PAD_POLY_HALF = 0.165
 
 # Chains from left to right. The clock inverters share their supply strips, and MP9 stands one
 # mcon space right of MP7 on a diffusion fill, to line up with MN9 and MN8.
@@ -76,29 +59,6 @@ def dff_devices(wn=None, wp=None, length=None):
 
 
 # wiring
-
-def contact(cell, x, y):
-    """An mcon with a met1 pad 0.29 um wide and 0.23 um tall, to sit on a horizontal track."""
-    h = 0.085
-    cell.box(MCON, x - h, y - h, x + h, y + h)
-    cell.box(LI1, x - h, y - h, x + h, y + h)
-    cell.box(MET1, x - PAD_HALF, y - TRACK_HALF, x + PAD_HALF, y + TRACK_HALF)
-
-
-def track(cell, x1, x2, y):
-    cell.box(MET1, min(x1, x2) - PAD_HALF, y - TRACK_HALF, max(x1, x2) + PAD_HALF, y + TRACK_HALF)
-
-
-def riser(cell, x, y1, y2):
-    """A vertical li1 run 0.17 um wide."""
-    cell.box(LI1, x - 0.085, min(y1, y2), x + 0.085, max(y1, y2))
-
-
-def path(cell, layer, half, points):
-    """A wire through Manhattan corners, each leg widened by `half` on every side."""
-    for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        cell.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
-
 
 def m1_path(cell, *points):
     path(cell, MET1, M1_HALF, points)

@@ -31,8 +31,28 @@ M1_WIDTH = 0.14
 M1_SPACE = 0.14
 M2_WIDTH = 0.14
 M2_SPACE = 0.14
+DIFF_SPACE = 0.27
+POLY_WIDTH = 0.15
 CONTACT = 0.17
 VIA = 0.15
+
+# poly on field keeps this far from diffusion (0.075 um rule)
+POLY_FIELD = 0.08
+
+# half widths of li1 straps, met1 wires, met1 tracks and the mcon pads on them
+STRAP_HALF = 0.085
+M1_HALF = 0.07
+TRACK_HALF = 0.115
+PAD_HALF = 0.145
+
+# facing strips of neighbours on one diffusion, one mcon space apart
+STRIP_STEP = 0.36
+
+# Clearances from the cell edge are half of each spacing rule, so that any two cells abut.
+# Pfets keep 0.18 um instead, which holds their generated n-well inside the cell.
+P_EDGE = 0.18
+LI_EDGE = 0.085
+MET_EDGE = 0.07
 
 
 def um(value):
@@ -141,6 +161,31 @@ def _top_name(path):
     layout = db.Layout()
     layout.read(path)
     return layout.top_cell().name
+
+
+# wiring
+
+def contact(cell, x, y):
+    """An mcon with a met1 pad 0.29 um wide and 0.23 um tall, to sit on a horizontal track."""
+    h = 0.085
+    cell.box(MCON, x - h, y - h, x + h, y + h)
+    cell.box(LI1, x - h, y - h, x + h, y + h)
+    cell.box(MET1, x - PAD_HALF, y - TRACK_HALF, x + PAD_HALF, y + TRACK_HALF)
+
+
+def track(cell, x1, x2, y):
+    cell.box(MET1, min(x1, x2) - PAD_HALF, y - TRACK_HALF, max(x1, x2) + PAD_HALF, y + TRACK_HALF)
+
+
+def riser(cell, x, y1, y2):
+    """A vertical li1 run 0.17 um wide."""
+    cell.box(LI1, x - 0.085, min(y1, y2), x + 0.085, max(y1, y2))
+
+
+def path(cell, layer, half, points):
+    """A wire through Manhattan corners, each leg widened by `half` on every side."""
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        cell.box(layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
 class Rect:

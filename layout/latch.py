@@ -1,35 +1,19 @@
 """The TDC's pulsed sampling latch and the bins on it."""
 
 import math
-import os
-import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
-
-from flop import contact, riser, track  # noqa: E402
-from kit import LI1, MET1, NWELL, POLY, Rect  # noqa: E402
-from row import (CHAIN_TRACK, N_BOTTOM, P_TRACK, PB_TRACK, ROW_HEIGHT, Row, gate_input,  # noqa: E402
+from kit import (DIFF_SPACE, LI1, LI_EDGE, LI_SPACE, M1_HALF, MET1, MET_EDGE, NWELL, P_EDGE,
+                 PAD_HALF, POLY, POLY_FIELD, POLY_WIDTH, STRAP_HALF, STRIP_STEP, TRACK_HALF, Rect,
+                 contact, riser, track)
+from row import (CHAIN_TRACK, N_BOTTOM, P_TRACK, PB_TRACK, ROW_HEIGHT, Row, gate_input,
                  inverter_column, merge, on_grid, snap_width)
-from schematics import LATCH  # noqa: E402
+from schematics import LATCH
 
-LI_SPACE = 0.17
-DIFF_SPACE = 0.27
-TRACK_HALF = 0.115
-PAD_HALF = 0.145
-STRAP_HALF = 0.085
-M1_HALF = 0.07
-POLY_WIDTH = 0.15
-# poly on field to diffusion (0.075 um rule)
-POLY_FIELD = 0.08
 # IN mcon left of the gate strap
 IN_OFFSET = 0.45
 
-# Clearances from the cell edge are half of each spacing rule, so that any two cells abut.
-# Pfets keep 0.18 um, so that their generated n-well stays inside the cell.
+# diffusion, half a spacing rule from the cell edge
 DIFF_EDGE = 0.135
-P_EDGE = 0.18
-LI_EDGE = 0.085
-MET_EDGE = 0.07
 
 # The latch's pfets sit 0.59 um below the row's, with their bottom gate pads just clear of
 # CHAIN_TRACK, and its nfets hang from the top of the widest one. This keeps every poly bridge and
@@ -38,12 +22,6 @@ LATCH_P_BOTTOM = 3.41
 
 # Q's pad takes a via1 from met2 (0.15 um cut, met1 enclosure 0.085 um along x, 0.055 um along y)
 Q_PAD = (0.16, 0.13)
-
-# Neighbours that cannot share a strip keep their facing strips one mcon space apart, joined by
-# a diffusion fill. Nfets never share, because a shared strip at L 0.15 um puts a gate pad 0.2 um
-# from the next gate, under the 0.21 um poly spacing. Pfets share unless W changes, as the wider
-# diffusion would then end right at the narrower device's poly (poly.4).
-STRIP_STEP = 0.36
 
 # Chains from left to right. The x strips of both chains face each other, Q ends both chains,
 # and MN4 and MN3 sit under MP4 and MP3 for straight poly bridges.
@@ -123,6 +101,10 @@ def offsets(cell, names, shared):
     lefts = {names[0]: 0.0}
     for last, name in zip(names, names[1:]):
         model = cell.generated(*device(name))
+        # Neighbours that cannot share a strip keep their facing strips one mcon space apart,
+        # joined by a diffusion fill. Nfets never share, because a shared strip at L 0.15 um puts a
+        # gate pad 0.2 um from the next gate, under the 0.21 um poly spacing. Pfets share unless W
+        # changes, as the wider diffusion would then end right at the narrower device's poly (poly.4).
         step = 0.0 if shared and SIZES[name][0] == SIZES[last][0] else STRIP_STEP
         lefts[name] = on_grid(right_strip(cell, last, lefts) + step - (model.left.cx - model.diff.left))
     return lefts

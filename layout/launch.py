@@ -1,35 +1,21 @@
 """The launch path: LAUNCH's buffer, the gate onto s, OUT's inverters and the toggle's latch."""
 
-import os
-import sys
+from kit import (DIFF, DIFF_SPACE, LI1, LI_EDGE, LI_SPACE, M1_HALF, M1_SPACE, MET1, MET2, MET_EDGE,
+                 PAD_HALF, STRAP_HALF, STRIP_STEP, TRACK_HALF, Rect, contact, path)
+from row import N_BOTTOM, N_WIDTH_MAX, P_TRACK, PB_TRACK, ROW_HEIGHT, Row, merge, snap_width
+from schematics import LAUNCH_PATH
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
-
-from flop import PAD_HALF, TRACK_HALF, contact, path  # noqa: E402
-from kit import DIFF, LI1, MET1, MET2, Rect  # noqa: E402
-from row import (N_BOTTOM, N_WIDTH_MAX, P_TRACK, PB_TRACK, ROW_HEIGHT, Row, merge,  # noqa: E402
-                 snap_width)
-from schematics import LAUNCH_PATH  # noqa: E402
-
-LI_SPACE = 0.17
-DIFF_SPACE = 0.27
-STRIP_STEP = 0.36
 # Strips of unequal widths carry their mcons at other heights, and Magic flags two such columns
 # one mcon space apart where their ends pass each other; they stand 0.01 um further apart.
 UNEVEN_STEP = 0.37
-STRAP_HALF = 0.085
-M1_HALF = 0.07
-M1_SPACE = 0.14
 M2_HALF = 0.07
 VIA_PAD_HALF = 0.16
 # risers that face each other carry mcon pads at the same height
 RISER_STEP = 0.43
 
-# Half a spacing rule from the cell edges; pfets keep 0.18 um, which holds their generated n-well
+# Diffusion keeps 0.18 um from the cell edges, as the pfets need to hold their generated n-well
 # inside the cell.
 DIFF_EDGE = 0.18
-LI_EDGE = 0.085
-MET_EDGE = 0.07
 
 # Left to right: nfet, pfet, and whether the drain strips are on the left. Every gate pad faces
 # the channel, where lb and lc run at the heights of the nfet and the pfet pads, and the two

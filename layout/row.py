@@ -6,9 +6,6 @@ p-tap, pfets below the n-tap, and a routing channel between them.
 
 import math
 import os
-import sys
-
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from kit import CONTACT, DIFF, LI1, LICON, LVTN, MCON, MET1, NSDM, NWELL, PSDM, TAP, Drawing
 

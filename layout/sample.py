@@ -1,18 +1,12 @@
 """The sample path: CLK's buffer, the pulse generator, one spine stage and eight bins on its tracks."""
 
-import os
-import sys
+import klayout.db as db
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
-
-import klayout.db as db  # noqa: E402
-
-import latch  # noqa: E402
-import spine  # noqa: E402
-from flop import contact, track  # noqa: E402
-from kit import M2_WIDTH, MET2, um  # noqa: E402
-from row import ROW_HEIGHT, Row  # noqa: E402
-from schematics import CLK_BUFFER, SPINE_BIN, SPINE_BINS, variants  # noqa: E402
+import latch
+import spine
+from kit import M2_WIDTH, MET2, contact, track, um
+from row import ROW_HEIGHT, Row
+from schematics import CLK_BUFFER, SPINE_BIN, SPINE_BINS, variants
 
 # the spine stage sits between bins 4 and 5, as in the sensor, so that P and PB reach four bins
 # on each side and the chain track through it carries c4

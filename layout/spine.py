@@ -1,23 +1,13 @@
 """The TDC's sampling-clock spine: the pulse generator and the clock driver of eight bins."""
 
 import math
-import os
-import sys
 
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "cells"))
-
-from kit import DIFF, LI1, MET1, NWELL, Rect  # noqa: E402
-from row import (CHAIN_TRACK, N_BOTTOM, N_WIDTH_MAX, NWELL_BOTTOM, P_TRACK, P_WIDTH_MAX,  # noqa: E402
+from kit import (DIFF, DIFF_SPACE, LI1, LI_SPACE, MET1, NWELL, STRAP_HALF, STRIP_STEP, TRACK_HALF,
+                 Rect, contact, track)
+from row import (CHAIN_TRACK, N_BOTTOM, N_WIDTH_MAX, NWELL_BOTTOM, P_TRACK, P_WIDTH_MAX,
                  PB_TRACK, ROW_HEIGHT, Row, snap_width)
-from flop import contact, track  # noqa: E402
-from schematics import CLOCK, PULSE  # noqa: E402
+from schematics import CLOCK, PULSE
 
-LI_SPACE = 0.17
-DIFF_SPACE = 0.27
-STRAP_HALF = 0.085
-# facing supply strips of two columns that share their diffusion, one mcon space apart
-STRIP_STEP = 0.36
-TRACK_HALF = 0.115
 # half a spacing rule or more from the cell edge, so that any neighbour can abut
 EDGE = 0.2
 

@@ -15,9 +15,11 @@ MAGICRC = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "magic", 
 
 def test_device_list_of_the_buffer(tmp_path):
     listing = tmp_path / "list"
+    cells = os.path.join(ROOT, "cells")
+    env = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, (cells, os.environ.get("PYTHONPATH")))))
     result = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "assemble.py"), "dl_buffer",
                              "--wn", "0.5", "--wp", "1.2", "--l", "0.4", "--devices", str(listing)],
-                            capture_output=True, text=True)
+                            capture_output=True, text=True, env=env)
     assert result.returncode == 0, result.stderr
     assert listing.read_text().split("\n") == [
         "nlvt_w0p50_l0p40_top nfet_01v8_lvt 0.5 0.4 top",

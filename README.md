@@ -123,4 +123,10 @@ sizes, and sign-off checks that they equal the ones just built.
 | `layout/sample.py` | the sample path |
 | `layout/assemble.py` | command line: one cell's layout, or its device list |
 
+The layout scripts take their device tables from `cells/schematics.py`, so the Makefile runs
+`layout/assemble.py` with `cells/` on `PYTHONPATH`. A run by hand needs the same, with
+`DEVICE_DIR` naming the folder of generated devices:
+
+    PYTHONPATH=cells DEVICE_DIR=build/devices python layout/assemble.py dff --gds build/gds/dff.gds
+
 Design notes and reviews are in `doc/`.
