@@ -70,7 +70,12 @@ and the older edge past bins 50 to 53. The first zero is at position 25 (bin 20)
 Bin 0 reads one and the search does not end at bin 53, so the code is 25 - 5 = 20.
 
 The block's layout, its bench and timing table, and the load it puts on each latch's Q are not
-done yet (`signoff/pending`).
+done yet (`signoff/pending`). From the schematic alone the load is already more than the 2 fF
+that `benches/cell_current.sp` puts on each Q: a latch that feeds a mux input sees the gates of
+one nfet (0.42/0.15 um) and one pfet (0.84/0.35 um), 3.0 fF at Cox = 8.33 fF/um2, and bin 26,
+which the first level compares directly, sees the two input devices of `xor2`'s AOI and its
+input inverter, 5.9 fF. That is before any wiring, so the bench's load is to be raised to the
+extracted figure once the block is drawn.
 
 ## Launch-phase calibration
 
