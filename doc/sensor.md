@@ -77,6 +77,25 @@ which the first level compares directly, sees the two input devices of `xor2`'s 
 input inverter, 5.9 fF. That is before any wiring, so the bench's load is to be raised to the
 extracted figure once the block is drawn.
 
+The first stage does not meet its timing as typed out. `benches/encoder_stage1.py` (run by hand
+on the schematic netlist, no wiring) moves every latch at once from an edge at bin 10 to one at
+bin 43, which flips both found bits and all 15 window positions, and reports when the last
+register input settles after the latches' Q:
+
+| corner | first bit (bin 26's compare) | last register input |
+|---|---|---|
+| ss, -40 C, 1.0 V | 3.82 ns | 12.02 ns |
+| ss, 125 C, 1.0 V | 3.08 ns | 10.22 ns |
+| tt, 27 C, 1.2 V | 1.99 ns | 5.61 ns |
+| ff, -40 C, 1.5 V | 1.17 ns | 2.79 ns |
+
+At ss, -40 C, 1.0 V the stage has about 8 ns: the latches' Q settle 2.8 ns after CLK, and the
+register can be clocked as late as just before the next pulse opens, about 2 ns after the next CLK
+edge, less the dff's 0.39 ns set-up. So it misses by about 4 ns before any wiring. The minimum-width `xor2`
+that makes the first bit drives 16 mux selects and the second bit's drives 30, each select an
+inverter and two gates inside `mux2`. The selects need sized drivers, or a split with one level
+in the first stage, and the table on the extracted block decides (finding C1).
+
 ## Launch-phase calibration
 
 The launch phase is cyclic, so calibration is the setting s, counted modulo 64, at which the code
