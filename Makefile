@@ -24,7 +24,7 @@ CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse 
     launch_path clk_spine $(VARIANTS)
 # cells typed out as schematics only: the encoder's leaf cells and the block, whose layouts are
 # not drawn yet
-SCHEMATIC_CELLS := inv nand2 nor2 xor2 mux2 tdc_encoder
+SCHEMATIC_CELLS := inv nand2 nor2 xor2 mux2 sel_buf tdc_encoder
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))

@@ -237,6 +237,14 @@ MUX2 = [
     gate("MP6", "p", "Y", "x", "VDD"),
 ]
 
+# sel_buf: a select driver for up to eight mux2 selects, its output inverter four times the gate
+SEL_BUF = [
+    gate("MN1", "n", "mid", "A", "VSS"),
+    gate("MP1", "p", "mid", "A", "VDD"),
+    ("MN2", "n", "Y", "mid", "VSS", 1.68, 0.15),
+    ("MP2", "p", "Y", "mid", "VDD", 3.36, 0.35),
+]
+
 # what each cell does as logic, for the test that evaluates a typed-out block; a register passes
 # its sample through, because the test follows one sample from the latches to CODE
 LOGIC = {
@@ -245,6 +253,7 @@ LOGIC = {
     "nor2": lambda A, B: {"Y": 1 - (A | B)},
     "xor2": lambda A, B: {"Y": A ^ B},
     "mux2": lambda A, B, S: {"Y": B if S else A},
+    "sel_buf": lambda A: {"Y": A},
     "dff": lambda D, CLK: {"Q": D},
 }
 
@@ -322,6 +331,7 @@ def fixed_cells():
         "nor2": ([("A", "in"), ("B", "in"), ("Y", "out")], NOR2, []),
         "xor2": ([("A", "in"), ("B", "in"), ("Y", "out")], XOR2, []),
         "mux2": ([("A", "in"), ("B", "in"), ("S", "in"), ("Y", "out")], MUX2, []),
+        "sel_buf": ([("A", "in"), ("Y", "out")], SEL_BUF, []),
         "clk_spine": ([("CLK", "in"), ("IN", "in"), ("OUT", "out"), ("P", "out"), ("PB", "out")],
                       CLK_BUFFER, spine_instances()),
     }

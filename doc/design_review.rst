@@ -409,10 +409,10 @@ name the runs that cover each finding now, all on extracted cells.
        timing table and ``vsweep`` at ss -40 C, 1.0 V.
      - In part: at ss -40 C, 1.0 V the drawn latch has 1.05 ns D to Q and samples 0.89 ns
        before a 1.97 ns pulse closes, so the first stage has about 8 ns. The typed-out encoder's
-       first stage settles 12.0 ns after the latches' Q there on its schematic, with minimum
-       gates driving 16 and 30 mux selects (``benches/encoder_stage1.py``, doc/sensor.md), so it
-       fails as drawn. Waits for sized select drivers or another split, and the timing table of
-       the extracted block.
+       first stage settled 12.0 ns after the latches' Q there on its schematic with minimum
+       gates driving 16 and 30 mux selects, and 3.79 ns with a select driver for each eight
+       (``benches/encoder_stage1.py``, doc/sensor.md). Waits for the later stages, the holds and
+       the timing table of the extracted block.
    * - C2
      - The budget left out activity that transparent latches bring, and its lines did not add
        up.

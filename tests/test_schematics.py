@@ -19,7 +19,7 @@ def run(*args):
 def test_committed_schematics_are_the_scripts_output(tmp_path):
     assert run("--out", str(tmp_path)).returncode == 0
     written = sorted(os.listdir(tmp_path))
-    assert len(written) == 66
+    assert len(written) == 68
     for name in written:
         assert filecmp.cmp(tmp_path / name, os.path.join(ROOT, "cells", name), shallow=False), name
 

@@ -27,8 +27,8 @@ and two end rules follow it:
 `src/weydroopsizer/encoder.py` is the model: from the latches' Q, REF and M it returns the code the
 hardware gives, with the offset taken off in seven bits as the hardware does. `cells/tdc_encoder.py`
 types out `tdc_encoder` for the committed sizing (54 bins, so 5 positions of ones below the chain
-and 5 of zeros above it) from the leaf cells `inv`, `nand2`, `nor2`, `xor2` and `mux2` and the
-`dff`:
+and 5 of zeros above it) from the leaf cells `inv`, `nand2`, `nor2`, `xor2`, `mux2` and `sel_buf`
+and the `dff`:
 
 | port | direction | meaning |
 |---|---|---|
@@ -44,8 +44,10 @@ bins 0 and 53. The second stage compares two positions of the window and keeps t
 last two levels may probe (10 registers), and the third finds the last two bits, takes off the
 offset with a constant subtractor, applies the end rules, and registers CODE (7 registers). A
 position outside the chain takes REF or its complement, whichever compares to one below the chain
-and to zero above it, so no XNOR is needed per bin and only six compares are made. The block has
-170 instances: 64 `mux2`, 37 `dff`, 33 `inv`, 15 `xor2`, 15 `nand2` and 6 `nor2`.
+and to zero above it, so no XNOR is needed per bin and only six compares are made. A found bit that
+selects more than a few muxes drives them through `sel_buf`, an inverter pair whose output
+inverter is four times the gate width, one for each eight selects. The block has 178 instances:
+64 `mux2`, 37 `dff`, 33 `inv`, 15 `xor2`, 15 `nand2`, 8 `sel_buf` and 6 `nor2`.
 
 `tests/test_encoder_logic.py` reads the block's netlist as xschem writes it, evaluates it cell by
 cell with the function written beside each cell's schematic (`LOGIC` in `cells/schematics.py`,
@@ -77,24 +79,25 @@ which the first level compares directly, sees the two input devices of `xor2`'s 
 input inverter, 5.9 fF. That is before any wiring, so the bench's load is to be raised to the
 extracted figure once the block is drawn.
 
-The first stage does not meet its timing as typed out. `benches/encoder_stage1.py` (run by hand
-on the schematic netlist, no wiring) moves every latch at once from an edge at bin 10 to one at
-bin 43, which flips both found bits and all 15 window positions, and reports when the last
-register input settles after the latches' Q:
+`benches/encoder_stage1.py` times the first stage on the schematic netlist (run by hand, no
+wiring). It moves every latch at once from an edge at bin 10 to one at bin 43, which flips both
+found bits and all 15 window positions, and reports when the last register input settles after
+the latches' Q:
 
-| corner | first bit (bin 26's compare) | last register input |
-|---|---|---|
-| ss, -40 C, 1.0 V | 3.82 ns | 12.02 ns |
-| ss, 125 C, 1.0 V | 3.08 ns | 10.22 ns |
-| tt, 27 C, 1.2 V | 1.99 ns | 5.61 ns |
-| ff, -40 C, 1.5 V | 1.17 ns | 2.79 ns |
+| corner | first bit (bin 26's compare) | last register input | with the selects on the compares directly |
+|---|---|---|---|
+| ss, -40 C, 1.0 V | 0.52 ns | 3.79 ns | 12.02 ns |
+| ss, 125 C, 1.0 V | 0.45 ns | 3.59 ns | 10.22 ns |
+| tt, 27 C, 1.2 V | 0.31 ns | 1.83 ns | 5.61 ns |
+| ff, -40 C, 1.5 V | 0.19 ns | 0.96 ns | 2.79 ns |
 
 At ss, -40 C, 1.0 V the stage has about 8 ns: the latches' Q settle 2.8 ns after CLK, and the
 register can be clocked as late as just before the next pulse opens, about 2 ns after the next CLK
-edge, less the dff's 0.39 ns set-up. So it misses by about 4 ns before any wiring. The minimum-width `xor2`
-that makes the first bit drives 16 mux selects and the second bit's drives 30, each select an
-inverter and two gates inside `mux2`. The selects need sized drivers, or a split with one level
-in the first stage, and the table on the extracted block decides (finding C1).
+edge, less the dff's 0.39 ns set-up. The first typed-out block had the minimum-width `xor2` of
+each found bit drive its 16 and 30 mux selects itself and missed that by about 4 ns (last column),
+so the select drivers went in. The second and third stages, the hold of each register at ff,
+-40 C, 1.5 V and the wiring are not timed yet; the table on the extracted block decides (finding
+C1).
 
 ## Launch-phase calibration
 
