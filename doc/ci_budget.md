@@ -79,6 +79,14 @@ line lengths at 9 corner and temperature points, 41,472 evaluations, which cover
 candidates with every tap and bin count, so about 80,000 evaluations and 18 million candidates a
 second at 0.50 s. The goal of the whole search in under a second is met.
 
+## The encoder's logic test
+
+`tests/test_encoder_logic.py` evaluates the typed-out `tdc_encoder` over 3,186 patterns in about
+1 s of pytest, and sign-off's faults step runs it once more on a copy with the swapped-mux fault,
+after `make netlists` there; the faults step took 7 s with both faults
+(`signoff run signoff/droop_monitor.toml --only faults`, commit be0bee7). No simulator runs in
+either. `benches/encoder_stage1.py` is run by hand, not in CI.
+
 ## Earlier steps
 
 The table below predates the `cell_current` bench and the new cells. Its views, device rules,
