@@ -20,6 +20,9 @@ CELLS = {
     "dff": "flop",
     "launch_path": "launch",
     "clk_spine": "sample",
+    "inv": "gates",
+    "nand2": "gates",
+    "nor2": "gates",
 }
 VARIANTS = variants()
 

@@ -1,0 +1,129 @@
+"""The encoder's gates: inv, nand2, nor2, xor2 and mux2."""
+
+from flop import flush_left, flush_right, m1_path
+from kit import M1_HALF, M1_SPACE, P_EDGE, PAD_HALF, STRIP_STEP
+from row import N_BOTTOM, P_BOTTOM, ROW_HEIGHT, Row, merge, on_grid, snap_width
+from schematics import GATE_N, GATE_P
+
+N_DEVICE = ("n", *GATE_N, "top")
+P_DEVICE = ("p", *GATE_P, "bottom")
+
+# nfet diffusion, half a spacing rule from the cell edge
+N_EDGE = 0.135
+
+# Channel levels of the pins. B sits just clear of the nfet strips, the output's met1 jog one
+# space above it, and A one space above the jog.
+IN_LOW = on_grid(N_BOTTOM + GATE_N[0] + M1_SPACE + PAD_HALF)
+JOG = on_grid(IN_LOW + PAD_HALF + M1_SPACE + M1_HALF)
+IN_HIGH = on_grid(JOG + M1_HALF + M1_SPACE + PAD_HALF)
+
+
+def gate_devices(wn=None, wp=None, length=None):
+    return [N_DEVICE, P_DEVICE]
+
+
+# placement
+
+def chain(cell, kind, count, x):
+    """Devices left to right from x. Pfets share their facing strips. Nfets stand one mcon space
+    apart on a diffusion fill, because a shared strip at L 0.15 um brings a gate pad within
+    0.2 um of the next gate."""
+    spec = N_DEVICE if kind == "n" else P_DEVICE
+    model = cell.generated(*spec)
+    step = model.right.cx - model.left.cx + (STRIP_STEP if kind == "n" else 0.0)
+    placed = [cell.fet(*spec, on_grid(x + i * step)) for i in range(count)]
+    if kind == "n":
+        for left, right in zip(placed, placed[1:]):
+            merge(cell, left, right)
+    return placed
+
+
+def pin(cell, name, x, y):
+    cell.mcon(x, y)
+    cell.port(name, x, y)
+
+
+def finish(cell, nfets, pfets, ports):
+    right = max(nfets[-1].diff.right + N_EDGE, pfets[-1].diff.right + P_EDGE)
+    width = snap_width(right)
+    cell.frame(width)
+    for name, (x, y) in ports.items():
+        cell.port(name, x, y)
+    cell.port("VSS", width / 2, 0.0)
+    cell.port("VDD", width / 2, ROW_HEIGHT)
+    return cell
+
+
+# cells
+
+def inv_devices(wn=None, wp=None, length=None):
+    return gate_devices()
+
+
+def inv(wn=None, wp=None, length=None):
+    cell = Row("inv", inv_devices())
+
+    # the pfet's drain strip stands over the nfet's, so that Y rises straight
+    n_model, p_model = cell.generated(*N_DEVICE), cell.generated(*P_DEVICE)
+    shift = on_grid(n_model.right.cx - p_model.right.cx)
+    n_left = P_EDGE - min(0.0, shift)
+    nfet = chain(cell, "n", 1, n_left)[0]
+    pfet = chain(cell, "p", 1, n_left + shift)[0]
+    cell.to_rail(nfet.left, 0.0)
+    cell.to_rail(pfet.left, ROW_HEIGHT)
+    gate_x = cell.gate_strap(nfet, pfet)
+
+    y_x = flush_right(nfet.right)
+    m1_path(cell, (y_x, nfet.right.cy), (y_x, pfet.right.cy))
+    a_x = on_grid(min(gate_x, y_x - M1_HALF - M1_SPACE - PAD_HALF))
+    pin(cell, "A", a_x, IN_HIGH)
+    return finish(cell, [nfet], [pfet], {"Y": (y_x, JOG)})
+
+
+def nand2_devices(wn=None, wp=None, length=None):
+    return gate_devices()
+
+
+def nand2(wn=None, wp=None, length=None):
+    cell = Row("nand2", nand2_devices())
+
+    # VSS, B, ns, A, Y below; VDD, B, Y, A, VDD above
+    n_b, n_a = chain(cell, "n", 2, P_EDGE)
+    p_b, p_a = chain(cell, "p", 2, P_EDGE)
+    cell.to_rail(n_b.left, 0.0)
+    cell.to_rail(p_b.left, ROW_HEIGHT)
+    cell.to_rail(p_a.right, ROW_HEIGHT)
+    b_x = cell.gate_strap(n_b, p_b)
+    a_x = cell.gate_strap(n_a, p_a)
+
+    # Y jogs left over the channel, under A's pin and over B's
+    low_x, high_x = n_a.right.cx, flush_left(p_b.right)
+    m1_path(cell, (low_x, n_a.right.cy), (low_x, JOG), (high_x, JOG), (high_x, p_b.right.cy))
+    pin(cell, "A", on_grid(max(a_x, high_x + M1_HALF + M1_SPACE + PAD_HALF)), IN_HIGH)
+    pin(cell, "B", b_x, IN_LOW)
+    return finish(cell, [n_b, n_a], [p_b, p_a], {"Y": (low_x, JOG)})
+
+
+def nor2_devices(wn=None, wp=None, length=None):
+    return gate_devices()
+
+
+def nor2(wn=None, wp=None, length=None):
+    cell = Row("nor2", nor2_devices())
+
+    # VSS, A, Y, B, VSS below; VDD, A, ps, B, Y above
+    n_a, n_b = chain(cell, "n", 2, P_EDGE)
+    p_a, p_b = chain(cell, "p", 2, P_EDGE)
+    cell.to_rail(n_a.left, 0.0)
+    cell.to_rail(n_b.right, 0.0)
+    cell.to_rail(p_a.left, ROW_HEIGHT)
+    a_x = cell.gate_strap(n_a, p_a)
+    b_x = cell.gate_strap(n_b, p_b)
+
+    # Y rises from the nfets' shared drain between the two pins and jogs right over B's
+    low_x = on_grid(a_x + PAD_HALF + M1_SPACE + M1_HALF)
+    high_x = flush_left(p_b.right)
+    m1_path(cell, (low_x, n_a.right.cy), (low_x, JOG), (high_x, JOG), (high_x, p_b.right.cy))
+    pin(cell, "A", a_x, IN_HIGH)
+    pin(cell, "B", b_x, IN_LOW)
+    return finish(cell, [n_a, n_b], [p_a, p_b], {"Y": (low_x, JOG)})
