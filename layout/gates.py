@@ -1,8 +1,10 @@
 """The encoder's gates: inv, nand2, nor2, xor2 and mux2."""
 
 from flop import flush_left, flush_right, m1_path
-from kit import M1_HALF, M1_SPACE, P_EDGE, PAD_HALF, STRIP_STEP
-from row import N_BOTTOM, P_BOTTOM, ROW_HEIGHT, Row, merge, on_grid, snap_width
+from kit import (LI1, LI_SPACE, M1_HALF, M1_SPACE, P_EDGE, PAD_HALF, POLY, POLY_WIDTH, STRAP_HALF,
+                 STRIP_STEP, contact, path, track)
+from latch import li_path
+from row import N_BOTTOM, ROW_HEIGHT, Row, merge, on_grid, snap_width
 from schematics import GATE_N, GATE_P
 
 N_DEVICE = ("n", *GATE_N, "top")
@@ -16,6 +18,13 @@ N_EDGE = 0.135
 IN_LOW = on_grid(N_BOTTOM + GATE_N[0] + M1_SPACE + PAD_HALF)
 JOG = on_grid(IN_LOW + PAD_HALF + M1_SPACE + M1_HALF)
 IN_HIGH = on_grid(JOG + M1_HALF + M1_SPACE + PAD_HALF)
+
+# met1 levels of the larger gates, one pad and one space apart from B's
+LEVEL_STEP = 2 * PAD_HALF + M1_SPACE
+
+
+def level(index):
+    return on_grid(IN_LOW + index * LEVEL_STEP)
 
 
 def gate_devices(wn=None, wp=None, length=None):
@@ -36,6 +45,27 @@ def chain(cell, kind, count, x):
         for left, right in zip(placed, placed[1:]):
             merge(cell, left, right)
     return placed
+
+
+def strap(cell, nfet, pfet, y=None):
+    """Join an nfet's gate pad to the pfet's above it on li1, straight where the pads overlap
+    enough, else with one jog at height y; returns the x of a straight strap."""
+    x = on_grid((nfet.gate.cx + pfet.gate.cx) / 2)
+    if y is None:
+        for pad in (nfet.gate, pfet.gate):
+            if pad.left > x - STRAP_HALF + 1e-6 or pad.right < x + STRAP_HALF - 1e-6:
+                raise ValueError(f"{cell.cell.name}: gate pads too far apart for a straight strap")
+        cell.box(LI1, x - STRAP_HALF, nfet.gate.bottom, x + STRAP_HALF, pfet.gate.top)
+        return x
+    li_path(cell, (nfet.gate.cx, nfet.gate.cy), (nfet.gate.cx, y), (pfet.gate.cx, y),
+            (pfet.gate.cx, pfet.gate.cy))
+    return None
+
+
+def bridge(cell, nfet, pfet, y):
+    """Join an nfet's gate to a pfet gate in poly across the channel, with one jog at height y."""
+    path(cell, POLY, POLY_WIDTH / 2, [(nfet.gate.cx, nfet.gate.cy), (nfet.gate.cx, y),
+                                      (pfet.gate.cx, y), (pfet.gate.cx, pfet.gate.cy)])
 
 
 def pin(cell, name, x, y):
@@ -127,3 +157,61 @@ def nor2(wn=None, wp=None, length=None):
     pin(cell, "A", a_x, IN_HIGH)
     pin(cell, "B", b_x, IN_LOW)
     return finish(cell, [n_a, n_b], [p_a, p_b], {"Y": (low_x, JOG)})
+
+
+def mux2_devices(wn=None, wp=None, length=None):
+    return gate_devices()
+
+
+def mux2(wn=None, wp=None, length=None):
+    cell = Row("mux2", mux2_devices())
+
+    # Gates S, A, sb, S, B, x below and S, A, S, sb, B, x above, as the tristates' selects are
+    # complementary. sb, VSS, na, x, nb, VSS, Y are the nfet strips, sb, VDD, pa, x, pb, VDD, Y the
+    # pfet strips.
+    n = chain(cell, "n", 6, N_EDGE)
+    p = chain(cell, "p", 6, P_EDGE)
+    for strip in (n[0].right, n[4].right):
+        cell.to_rail(strip, 0.0)
+    for strip in (p[0].right, p[4].right):
+        cell.to_rail(strip, ROW_HEIGHT)
+
+    # the crossing: S on li1 from column 3 down to column 2 up, sb in poly the other way
+    cross_y = on_grid(IN_LOW + 2 * STRAP_HALF + LI_SPACE)
+    li_path(cell, (n[3].gate.cx, n[3].gate.cy), (n[3].gate.cx, cross_y), (p[2].gate.cx, cross_y),
+            (p[2].gate.cx, p[2].gate.cy))
+    bridge(cell, n[2], p[3], level(2))
+
+    # B jogs above the crossing, x above B
+    s_x = strap(cell, n[0], p[0])
+    a_x = strap(cell, n[1], p[1])
+    strap(cell, n[4], p[4], on_grid(cross_y + 2 * STRAP_HALF + LI_SPACE))
+    strap(cell, n[5], p[5], level(3))
+
+    # sb: the select inverter's drains on the left edge, and a track to column 2's nfet pad
+    sb_x = flush_left(p[0].left)
+    m1_path(cell, (sb_x, n[0].left.cy), (sb_x, p[0].left.cy))
+    x_x = flush_right(p[3].left)
+    sb_pad = on_grid(x_x - M1_HALF - M1_SPACE - PAD_HALF)
+    contact(cell, sb_pad, level(0))
+    track(cell, sb_x, sb_pad, level(0))
+
+    # x: the tristates' outputs on a bar, and a track to the output inverter's strap
+    m1_path(cell, (x_x, n[3].left.cy), (x_x, p[3].left.cy))
+    contact(cell, p[5].gate.cx, level(3))
+    track(cell, x_x, p[5].gate.cx, level(3))
+
+    # S: the select inverter's strap to the crossing
+    s_pad = on_grid(max(s_x, sb_x + M1_HALF + M1_SPACE + PAD_HALF))
+    for x in (s_pad, p[2].gate.cx):
+        contact(cell, x, level(2))
+    track(cell, s_pad, p[2].gate.cx, level(2))
+
+    # Y
+    low_x, high_x = flush_right(n[5].right), flush_right(p[5].right)
+    m1_path(cell, (low_x, n[5].right.cy), (low_x, level(1)), (high_x, level(1)),
+            (high_x, p[5].right.cy))
+
+    pin(cell, "A", a_x, level(1))
+    pin(cell, "B", n[4].gate.cx, level(0))
+    return finish(cell, n, p, {"S": (s_pad, level(2)), "Y": (low_x, level(1))})
