@@ -23,6 +23,7 @@ CELLS = {
     "inv": "gates",
     "nand2": "gates",
     "nor2": "gates",
+    "xor2": "gates",
     "mux2": "gates",
 }
 VARIANTS = variants()

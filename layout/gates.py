@@ -9,6 +9,7 @@ from schematics import GATE_N, GATE_P
 
 N_DEVICE = ("n", *GATE_N, "top")
 P_DEVICE = ("p", *GATE_P, "bottom")
+N_BOTTOM_DEVICE = ("n", *GATE_N, "bottom")
 
 # nfet diffusion, half a spacing rule from the cell edge
 N_EDGE = 0.135
@@ -33,14 +34,15 @@ def gate_devices(wn=None, wp=None, length=None):
 
 # placement
 
-def chain(cell, kind, count, x):
-    """Devices left to right from x. Pfets share their facing strips. Nfets stand one mcon space
-    apart on a diffusion fill, because a shared strip at L 0.15 um brings a gate pad within
-    0.2 um of the next gate."""
+def chain(cell, kind, count, x, bottom=()):
+    """Devices left to right from x, their gate pads facing the channel but for the nfets listed
+    in bottom. Pfets share their facing strips. Nfets stand one mcon space apart on a diffusion
+    fill, because a shared strip at L 0.15 um brings a gate pad within 0.2 um of the next gate."""
     spec = N_DEVICE if kind == "n" else P_DEVICE
     model = cell.generated(*spec)
     step = model.right.cx - model.left.cx + (STRIP_STEP if kind == "n" else 0.0)
-    placed = [cell.fet(*spec, on_grid(x + i * step)) for i in range(count)]
+    specs = [N_BOTTOM_DEVICE if i in bottom else spec for i in range(count)]
+    placed = [cell.fet(*specs[i], on_grid(x + i * step)) for i in range(count)]
     if kind == "n":
         for left, right in zip(placed, placed[1:]):
             merge(cell, left, right)
@@ -62,10 +64,15 @@ def strap(cell, nfet, pfet, y=None):
     return None
 
 
-def bridge(cell, nfet, pfet, y):
-    """Join an nfet's gate to a pfet gate in poly across the channel, with one jog at height y."""
-    path(cell, POLY, POLY_WIDTH / 2, [(nfet.gate.cx, nfet.gate.cy), (nfet.gate.cx, y),
-                                      (pfet.gate.cx, y), (pfet.gate.cx, pfet.gate.cy)])
+def bridge(cell, nfet, pfet, y=None):
+    """Join an nfet's gate to a pfet gate in poly across the channel, with one jog at height y,
+    or straight up from the nfet's gate into the pfet's gate pad."""
+    start = (nfet.gate.cx, max(nfet.gate.cy, nfet.diff.top))
+    end = (pfet.gate.cx, pfet.gate.cy)
+    if y is None:
+        path(cell, POLY, POLY_WIDTH / 2, [start, (nfet.gate.cx, end[1])])
+        return
+    path(cell, POLY, POLY_WIDTH / 2, [start, (nfet.gate.cx, y), (pfet.gate.cx, y), end])
 
 
 def pin(cell, name, x, y):
@@ -215,3 +222,68 @@ def mux2(wn=None, wp=None, length=None):
     pin(cell, "A", a_x, level(1))
     pin(cell, "B", n[4].gate.cx, level(0))
     return finish(cell, n, p, {"S": (s_pad, level(2)), "Y": (low_x, level(1))})
+
+
+def xor2_devices(wn=None, wp=None, length=None):
+    return gate_devices() + [N_BOTTOM_DEVICE]
+
+
+def xor2(wn=None, wp=None, length=None):
+    cell = Row("xor2", xor2_devices())
+
+    # Gates A, B, A, ab, bb, B below and A, B, ab, bb, A, B above. ab, VSS, n1, Y, n2, VSS, bb are
+    # the nfet strips, ab, VDD, pm, Y, pm, VDD, bb the pfet strips. Column 2's A crosses to column
+    # 4 in poly, ab and bb step one column left on li1, and B's nfets turn their pads to the VSS
+    # band, where B's track runs clear of the output.
+    n = chain(cell, "n", 6, N_EDGE, bottom=(1, 5))
+    p = chain(cell, "p", 6, P_EDGE)
+    for strip in (n[0].right, n[4].right):
+        cell.to_rail(strip, 0.0)
+    for strip in (p[0].right, p[4].right):
+        cell.to_rail(strip, ROW_HEIGHT)
+
+    # gates
+    a_x = strap(cell, n[0], p[0])
+    bridge(cell, n[1], p[1])
+    bridge(cell, n[5], p[5], level(2))
+    bridge(cell, n[2], p[4], level(2))
+    ab_y = on_grid(IN_LOW + 2 * STRAP_HALF + LI_SPACE)
+    strap(cell, n[3], p[2], ab_y)
+    strap(cell, n[4], p[3], on_grid(ab_y + 2 * STRAP_HALF + LI_SPACE))
+
+    # Y on a bar between the middle strips
+    y_x = flush_right(p[3].left)
+    m1_path(cell, (y_x, n[3].left.cy), (y_x, p[3].left.cy))
+
+    # A: column 0's strap to column 2's nfet pad
+    ab_x = flush_left(p[0].left)
+    a_pad = on_grid(max(a_x, ab_x + M1_HALF + M1_SPACE + PAD_HALF))
+    a_cross = on_grid(y_x - M1_HALF - M1_SPACE - PAD_HALF)
+    for x in (a_pad, a_cross):
+        contact(cell, x, level(0))
+    track(cell, a_pad, a_cross, level(0))
+
+    # ab: the drains on the left edge, to the upper half of its strap
+    m1_path(cell, (ab_x, n[0].left.cy), (ab_x, p[0].left.cy))
+    contact(cell, p[2].gate.cx, level(1))
+    track(cell, ab_x, p[2].gate.cx, level(1))
+
+    # bb: the drains on the right edge, to column 4's nfet pad
+    low_x, high_x = flush_right(n[5].right), flush_right(p[5].right)
+    contact(cell, n[4].gate.cx, level(0))
+    m1_path(cell, (low_x, n[5].right.cy), (low_x, level(0)), (n[4].gate.cx, level(0)))
+    m1_path(cell, (high_x, p[5].right.cy), (high_x, level(0)))
+
+    # pm over the pfets
+    pm_y = on_grid(p[0].diff.top + M1_SPACE + M1_HALF)
+    left, right = p[1].right.cx, p[3].right.cx
+    m1_path(cell, (left, p[1].right.cy), (left, pm_y), (right, pm_y), (right, p[3].right.cy))
+
+    # B in the VSS band
+    b_y = n[1].gate.cy
+    for fet in (n[1], n[5]):
+        contact(cell, fet.gate.cx, b_y)
+    track(cell, n[1].gate.cx, n[5].gate.cx, b_y)
+
+    return finish(cell, n, p, {"A": (a_pad, level(0)), "B": (n[1].gate.cx, b_y),
+                               "Y": (y_x, level(2))})
