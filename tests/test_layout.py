@@ -80,3 +80,58 @@ def test_devices_tcl_stops_on_a_garbled_line(tmp_path):
     assert "bad line" in result.stdout + result.stderr
     assert "wrote" not in result.stdout
     assert not (tmp_path / "out" / "nlvt_w0p42_l0p35_top.gds").exists()
+
+
+# the encoder's gates in the common row
+
+GATES = ("inv", "nand2", "nor2", "xor2", "mux2")
+
+
+@pytest.fixture(scope="module")
+def gate_devices(tmp_path_factory):
+    import gates
+
+    folder = tmp_path_factory.mktemp("gate_devices")
+    devices = sorted({device for name in GATES for device in getattr(gates, name + "_devices")()})
+    listing = folder / "list"
+    listing.write_text("".join(f"{row.device_name(*d)} {row.MODELS[d[0]]} {d[1]} {d[2]} {d[3]}\n"
+                               for d in devices))
+    env = dict(os.environ, DEVICE_LIST=str(listing), DEVICE_DIR=str(folder))
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", MAGICRC,
+                             os.path.join(ROOT, "layout", "devices.tcl")],
+                            capture_output=True, text=True, env=env, cwd=folder, timeout=120)
+    assert f"devices.tcl: wrote {len(devices)} devices" in result.stdout, result.stdout + result.stderr
+    return str(folder)
+
+
+def merged(drawing, spec):
+    return db.Region(drawing.cell.begin_shapes_rec(drawing.layer(spec))).merged()
+
+
+@pytest.mark.parametrize("name", GATES)
+def test_a_gate_keeps_the_rails_wells_and_ports_of_the_row(name, gate_devices, monkeypatch):
+    import gates
+    import schematics
+
+    monkeypatch.setattr(row, "DEVICE_DIR", gate_devices)
+    drawing = getattr(gates, name)()
+    rails = [polygon for polygon in merged(drawing, kit.MET1).each()
+             if polygon.bbox().bottom == kit.um(-row.RAIL / 2)
+             or polygon.bbox().top == kit.um(row.ROW_HEIGHT + row.RAIL / 2)]
+    assert len(rails) == 2 and all(polygon.is_box() for polygon in rails)
+    rails = [kit.Rect(polygon.bbox()) for polygon in rails]
+    width = rails[0].right
+    assert [(r.left, r.right) for r in rails] == [(0.0, width)] * 2
+    assert width / row.SITE == pytest.approx(round(width / row.SITE))
+
+    well = merged(drawing, kit.NWELL)
+    assert well.count() == 1 and well.is_box()
+    assert well.bbox() == db.Box(0, kit.um(row.NWELL_BOTTOM), kit.um(width), kit.um(row.ROW_HEIGHT + 0.4))
+
+    inner = kit.um(kit.DIFF_SPACE / 2)
+    for spec in (kit.DIFF, kit.POLY):
+        box = merged(drawing, spec).bbox()
+        assert box.left >= inner and box.right <= kit.um(width) - inner, spec
+
+    ports = {port for port, _ in schematics.fixed_cells()[name][0]}
+    assert set(drawing.labels()) == ports | {"VDD", "VSS"}
