@@ -1,10 +1,10 @@
 # Leaf cells
 
-Every block of the droop monitor is built from eight leaf cells: three delay-line elements, the
-TDC's sampling latch and its bin, the two cells of the sampling-clock spine, and a D flop for
-registers. All devices are lvt (nfet_01v8_lvt and pfet_01v8_lvt), drawn by Magic's generator and
-wired with klayout.db (`layout/`). The schematics in `cells/` are typed out by
-`cells/schematics.py`.
+Every block of the droop monitor is built from thirteen leaf cells: three delay-line elements, the
+TDC's sampling latch and its bin, the two cells of the sampling-clock spine, a D flop for
+registers, and the encoder's five gates. All devices are lvt (nfet_01v8_lvt and pfet_01v8_lvt),
+drawn by Magic's generator and wired with klayout.db (`layout/`). The schematics in `cells/` are
+typed out by `cells/schematics.py`.
 
 ## The row
 
@@ -445,3 +445,49 @@ the new ones are `bin_ua` and `dff_ua` of the sign-off run above.
 | `dff`, D changing every period | 2.72 uA | 3.25 uA |
 
 For 48 bins that is 163 uA at ff, 125 C, inside the plan's 168 uA line for M = 48.
+
+## The encoder's gates
+
+`inv`, `nand2`, `nor2`, `xor2` and `mux2` are drawn by `layout/gates.py` in the common row, with
+its rails, taps, wells and 0.46 um sites, so that they abut in any order and either flip. Every
+nfet is W 0.42, L 0.15 um and every pfet W 0.84, L 0.35 um, both lvt, since each gate sits on the
+search's path. A gate puts all its nfets on one diffusion and all its pfets on another. The pfets
+share their facing strips, while the nfets stand one mcon space apart on a diffusion fill, because
+a strip shared at L 0.15 um would bring a gate pad within 0.2 um of the next gate. Gate pads face
+the channel and are joined on li1, straight where they line up and with one jog where the nfet
+pitch of 0.80 um has drifted from the pfet pitch of 0.64 um.
+
+| cell | devices | width | area (signoff) | wiring (signoff) |
+|---|---|---|---|---|
+| `inv` | one nfet, one pfet | 1.38 um | 10.4 um2 | 2.14 fF |
+| `nand2` | 2 nfets in series, 2 pfets in parallel | 2.30 um | 17.3 um2 | 3.45 fF |
+| `nor2` | 2 nfets in parallel, 2 pfets in series | 2.30 um | 17.3 um2 | 3.41 fF |
+| `xor2` | inverters of A and B, and an AOI22 of A, B and their complements (12 devices) | 5.06 um | 38.1 um2 | 9.90 fF |
+| `mux2` | select inverter, two tristate inverters onto x, output inverter (12 devices) | 5.06 um | 38.1 um2 | 9.03 fF |
+
+The tristates of `mux2` take complementary selects, so its nfets read S, A, sb, S, B, x from left
+to right and its pfets S, A, S, sb, B, x. The middle pair crosses, S on li1 and sb in poly. No
+order of `xor2`'s devices keeps both diffusions whole with every gate over its partner, and the one
+drawn has A, B, A, ab, bb, B below and A, B, ab, bb, A, B above. A crosses from the third column to
+the fifth in poly, and ab and bb each step one column left on li1. Y then rises in the middle on
+met1, and B, whose columns lie on both sides of it, runs on met1 in the VSS band, to which its two
+nfets turn their gate pads.
+
+Ports are met1 pads with their text at these places, x from the cell's left edge and y from the
+centre of the VSS rail. VSS and VDD are the rails.
+
+| cell | A | B | S | Y |
+|---|---|---|---|---|
+| `inv` | 0.555, 2.515 | | | 0.91, 2.16 |
+| `nand2` | 1.315, 2.515 | 0.595, 1.805 | | 1.565, 2.16 |
+| `nor2` | 0.595, 2.515 | 1.315, 1.805 | | 0.95, 2.16 |
+| `xor2` | 0.635, 1.805 | 1.3, 0.825 | | 2.29, 2.665 |
+| `mux2` | 1.29, 2.235 | 3.7, 1.805 | 0.635, 2.665 | 4.765, 2.235 |
+
+All five pass drc, lvs and pex in `signoff run signoff/droop_monitor.toml` after `make views`,
+which ends SIGNOFF OPEN with only the specification rows of the pending list open.
+`tests/test_layout.py` draws each gate from freshly generated devices and holds its rails, n-well,
+edge clearances and port labels to the row. A scratch row of the five placed edge to edge, each
+plain and mirrored, under a second row flipped onto the shared VDD rail (not kept), also passed
+sign-off's drc. The same row with every cell overlapping the next by 0.1 um failed it on diffusion
+spacing, so the check does look across the cell edges.
