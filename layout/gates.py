@@ -1,8 +1,8 @@
 """The encoder's gates: inv, nand2, nor2, xor2 and mux2."""
 
 from flop import flush_left, flush_right, m1_path
-from kit import (LI1, LI_SPACE, M1_HALF, M1_SPACE, P_EDGE, PAD_HALF, POLY, POLY_WIDTH, STRAP_HALF,
-                 STRIP_STEP, contact, path, track)
+from kit import (DIFF_SPACE, LI1, LI_SPACE, M1_HALF, M1_SPACE, P_EDGE, PAD_HALF, POLY, POLY_WIDTH,
+                 STRAP_HALF, STRIP_STEP, contact, path, track)
 from latch import li_path
 from row import N_BOTTOM, ROW_HEIGHT, Row, merge, on_grid, snap_width
 from schematics import GATE_N, GATE_P
@@ -12,7 +12,7 @@ P_DEVICE = ("p", *GATE_P, "bottom")
 N_BOTTOM_DEVICE = ("n", *GATE_N, "bottom")
 
 # nfet diffusion, half a spacing rule from the cell edge
-N_EDGE = 0.135
+N_EDGE = DIFF_SPACE / 2
 
 # Channel levels of the pins. B sits just clear of the nfet strips, the output's met1 jog one
 # space above it, and A one space above the jog.
@@ -108,7 +108,7 @@ def inv(wn=None, wp=None, length=None):
     pfet = chain(cell, "p", 1, n_left + shift)[0]
     cell.to_rail(nfet.left, 0.0)
     cell.to_rail(pfet.left, ROW_HEIGHT)
-    gate_x = cell.gate_strap(nfet, pfet)
+    gate_x = strap(cell, nfet, pfet)
 
     y_x = flush_right(nfet.right)
     m1_path(cell, (y_x, nfet.right.cy), (y_x, pfet.right.cy))
@@ -124,14 +124,14 @@ def nand2_devices(wn=None, wp=None, length=None):
 def nand2(wn=None, wp=None, length=None):
     cell = Row("nand2", nand2_devices())
 
-    # VSS, B, ns, A, Y below; VDD, B, Y, A, VDD above
+    # strips and gates VSS B ns A Y below, VDD B Y A VDD above
     n_b, n_a = chain(cell, "n", 2, P_EDGE)
     p_b, p_a = chain(cell, "p", 2, P_EDGE)
     cell.to_rail(n_b.left, 0.0)
     cell.to_rail(p_b.left, ROW_HEIGHT)
     cell.to_rail(p_a.right, ROW_HEIGHT)
-    b_x = cell.gate_strap(n_b, p_b)
-    a_x = cell.gate_strap(n_a, p_a)
+    b_x = strap(cell, n_b, p_b)
+    a_x = strap(cell, n_a, p_a)
 
     # Y jogs left over the channel, under A's pin and over B's
     low_x, high_x = n_a.right.cx, flush_left(p_b.right)
@@ -148,14 +148,14 @@ def nor2_devices(wn=None, wp=None, length=None):
 def nor2(wn=None, wp=None, length=None):
     cell = Row("nor2", nor2_devices())
 
-    # VSS, A, Y, B, VSS below; VDD, A, ps, B, Y above
+    # strips and gates VSS A Y B VSS below, VDD A ps B Y above
     n_a, n_b = chain(cell, "n", 2, P_EDGE)
     p_a, p_b = chain(cell, "p", 2, P_EDGE)
     cell.to_rail(n_a.left, 0.0)
     cell.to_rail(n_b.right, 0.0)
     cell.to_rail(p_a.left, ROW_HEIGHT)
-    a_x = cell.gate_strap(n_a, p_a)
-    b_x = cell.gate_strap(n_b, p_b)
+    a_x = strap(cell, n_a, p_a)
+    b_x = strap(cell, n_b, p_b)
 
     # Y rises from the nfets' shared drain between the two pins and jogs right over B's
     low_x = on_grid(a_x + PAD_HALF + M1_SPACE + M1_HALF)
@@ -183,7 +183,7 @@ def mux2(wn=None, wp=None, length=None):
     for strip in (p[0].right, p[4].right):
         cell.to_rail(strip, ROW_HEIGHT)
 
-    # the crossing: S on li1 from column 3 down to column 2 up, sb in poly the other way
+    # S crosses on li1, sb in poly
     cross_y = on_grid(IN_LOW + 2 * STRAP_HALF + LI_SPACE)
     li_path(cell, (n[3].gate.cx, n[3].gate.cy), (n[3].gate.cx, cross_y), (p[2].gate.cx, cross_y),
             (p[2].gate.cx, p[2].gate.cy))
@@ -195,7 +195,7 @@ def mux2(wn=None, wp=None, length=None):
     strap(cell, n[4], p[4], on_grid(cross_y + 2 * STRAP_HALF + LI_SPACE))
     strap(cell, n[5], p[5], level(3))
 
-    # sb: the select inverter's drains on the left edge, and a track to column 2's nfet pad
+    # sb from the drains on the left edge to column 2's nfet pad
     sb_x = flush_left(p[0].left)
     m1_path(cell, (sb_x, n[0].left.cy), (sb_x, p[0].left.cy))
     x_x = flush_right(p[3].left)
@@ -203,12 +203,12 @@ def mux2(wn=None, wp=None, length=None):
     contact(cell, sb_pad, level(0))
     track(cell, sb_x, sb_pad, level(0))
 
-    # x: the tristates' outputs on a bar, and a track to the output inverter's strap
+    # x from the tristates' bar to the output inverter
     m1_path(cell, (x_x, n[3].left.cy), (x_x, p[3].left.cy))
     contact(cell, p[5].gate.cx, level(3))
     track(cell, x_x, p[5].gate.cx, level(3))
 
-    # S: the select inverter's strap to the crossing
+    # S from the select inverter to the crossing
     s_pad = on_grid(max(s_x, sb_x + M1_HALF + M1_SPACE + PAD_HALF))
     for x in (s_pad, p[2].gate.cx):
         contact(cell, x, level(2))
@@ -251,11 +251,11 @@ def xor2(wn=None, wp=None, length=None):
     strap(cell, n[3], p[2], ab_y)
     strap(cell, n[4], p[3], on_grid(ab_y + 2 * STRAP_HALF + LI_SPACE))
 
-    # Y on a bar between the middle strips
+    # Y
     y_x = flush_right(p[3].left)
     m1_path(cell, (y_x, n[3].left.cy), (y_x, p[3].left.cy))
 
-    # A: column 0's strap to column 2's nfet pad
+    # A from column 0 to column 2's nfet pad
     ab_x = flush_left(p[0].left)
     a_pad = on_grid(max(a_x, ab_x + M1_HALF + M1_SPACE + PAD_HALF))
     a_cross = on_grid(y_x - M1_HALF - M1_SPACE - PAD_HALF)
@@ -263,12 +263,12 @@ def xor2(wn=None, wp=None, length=None):
         contact(cell, x, level(0))
     track(cell, a_pad, a_cross, level(0))
 
-    # ab: the drains on the left edge, to the upper half of its strap
+    # ab from the drains on the left edge
     m1_path(cell, (ab_x, n[0].left.cy), (ab_x, p[0].left.cy))
     contact(cell, p[2].gate.cx, level(1))
     track(cell, ab_x, p[2].gate.cx, level(1))
 
-    # bb: the drains on the right edge, to column 4's nfet pad
+    # bb from the drains on the right edge
     low_x, high_x = flush_right(n[5].right), flush_right(p[5].right)
     contact(cell, n[4].gate.cx, level(0))
     m1_path(cell, (low_x, n[5].right.cy), (low_x, level(0)), (n[4].gate.cx, level(0)))
