@@ -449,7 +449,7 @@ For 48 bins that is 163 uA at ff, 125 C, inside the plan's 168 uA line for M = 4
 ## The encoder's gates
 
 `inv`, `nand2`, `nor2`, `xor2` and `mux2` are drawn by `layout/gates.py` in the common row, with
-its rails, taps, wells and 0.46 um sites, so that they abut in any order and either flip. Every
+its rails, taps, wells and 0.46 um sites, so that they abut in any order, mirrored or not. Every
 nfet is W 0.42, L 0.15 um and every pfet W 0.84, L 0.35 um, both lvt, since each gate sits on the
 search's path. A gate puts all its nfets on one diffusion and all its pfets on another. The pfets
 share their facing strips, while the nfets stand one mcon space apart on a diffusion fill, because
@@ -487,7 +487,8 @@ centre of the VSS rail. VSS and VDD are the rails.
 All five pass drc, lvs and pex in `signoff run signoff/droop_monitor.toml` after `make views`,
 which ends SIGNOFF OPEN with only the specification rows of the pending list open.
 `tests/test_layout.py` draws each gate from freshly generated devices and holds its rails, n-well,
-edge clearances and port labels to the row. A scratch row of the five placed edge to edge, each
-plain and mirrored, under a second row flipped onto the shared VDD rail (not kept), also passed
-sign-off's drc. The same row with every cell overlapping the next by 0.1 um failed it on diffusion
-spacing, so the check does look across the cell edges.
+edge clearances and port labels to the row. Sign-off does not check abutment for this library, so
+a scratch cell (not kept) placed every ordered pair of the five gates and the `dff` edge to edge,
+each cell plain or mirrored, under a copy of the pair in a row flipped onto the shared VDD rail.
+All 144 pairs passed sign-off's drc. A row of the gates with every cell overlapping the next by
+0.1 um failed it on diffusion spacing, so the check does look across the cell edges.
