@@ -487,8 +487,9 @@ centre of the VSS rail. VSS and VDD are the rails.
 All five pass drc, lvs and pex in `signoff run signoff/droop_monitor.toml` after `make views`,
 which ends SIGNOFF OPEN with only the specification rows of the pending list open.
 `tests/test_layout.py` draws each gate from freshly generated devices and holds its rails, n-well,
-edge clearances and port labels to the row. Sign-off does not check abutment for this library, so
-a scratch cell (not kept) placed every ordered pair of the five gates and the `dff` edge to edge,
-each cell plain or mirrored, under a copy of the pair in a row flipped onto the shared VDD rail.
-All 144 pairs passed sign-off's drc. A row of the gates with every cell overlapping the next by
-0.1 um failed it on diffusion spacing, so the check does look across the cell edges.
+edge clearances and port labels to the row. Sign-off's abutment check runs only on cells declared
+as row cells, and no cell of this library is, so a scratch cell (not kept) placed every ordered
+pair of the five gates and the `dff` edge to edge, each cell plain or mirrored, under a copy of
+the pair in a row flipped onto the shared VDD rail. All 144 pairs passed sign-off's drc. A row of
+the gates with every cell overlapping the next by 0.1 um failed it on diffusion spacing, so the
+check does look across the cell edges.
