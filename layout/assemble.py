@@ -20,6 +20,11 @@ CELLS = {
     "dff": "flop",
     "launch_path": "launch",
     "clk_spine": "sample",
+    "inv": "gates",
+    "nand2": "gates",
+    "nor2": "gates",
+    "xor2": "gates",
+    "mux2": "gates",
 }
 VARIANTS = variants()
 
