@@ -448,8 +448,8 @@ For 48 bins that is 163 uA at ff, 125 C, inside the plan's 168 uA line for M = 4
 
 ## The encoder's gates
 
-The select driver `sel_buf` (an inverter at the gate size into one four times as wide) came with
-the encoder's timing after these were drawn, and is a schematic only so far.
+Five of the encoder's gates are drawn. Its select driver `sel_buf`, an inverter at the gate size
+into one four times as wide, came later with the encoder's timing and is a schematic only so far.
 
 `inv`, `nand2`, `nor2`, `xor2` and `mux2` are drawn by `layout/gates.py` in the common row, with
 its rails, taps, wells and 0.46 um sites, so that they abut in any order, mirrored or not. Every
