@@ -94,7 +94,7 @@ The encoder's own bench is not built yet, and its cost was measured first. The s
 deck at a 10 ps step gave the same settling within 0.2 %. A bench of about 16 samples runs 19
 periods, 190 ns, so about 330 s a run before the extracted wiring, and its rows ask for 18 runs
 (1.0 and 1.5 V, three temperatures, three corners) and 9 more at 1.2 V for the current. That is
-about 1.8 core-hours, 55 minutes on 2 cores, against the 60 minutes of the whole CI. The bench
+about 1.9 core-hours (18 runs of 330 s and 9 of about 90 s), 56 minutes on 2 cores, against the 60 minutes of the whole CI. The bench
 therefore needs a leaner plan before it is written, for example fewer samples per run with the
 binding patterns chosen per supply, or the first stage alone for the patterns whose later stages
 have a full period; the logic test already covers every pattern's function.
