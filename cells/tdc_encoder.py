@@ -3,7 +3,8 @@
 The chain sits in the middle of the search's 64 positions. Each level selects one position with
 mux2 trees and compares only that bit with REF, inverted where the selected bin reads the other
 way. Positions below the chain read as ones after the compare and those above as zeros, so their
-mux inputs are REF or its complement. The search is split 2/2/2 over three registered stages on
+mux inputs are REF or its complement. A found bit drives its mux selects through a sel_buf for
+each eight. The search is split 2/2/2 over three registered stages on
 CK: the first takes the latches' Q, the code bits found so far, the 15 positions that the last
 four levels may probe, REF and bins 0 and M - 1; the second the four found bits and the three
 positions left. The last takes the offset 32 - M/2 off the result, applies the end rules, and
