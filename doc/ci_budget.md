@@ -87,17 +87,17 @@ after `make netlists` there; the faults step took 7 s with both faults
 (`signoff run signoff/droop_monitor.toml --only faults`, commit be0bee7). No simulator runs in
 either. `benches/encoder_stage1.py` is run by hand, not in CI.
 
-The encoder's own bench is not built yet, and its cost was measured first. The schematic block
-(178 instances, about 1,800 devices, no wiring) takes 70 s of one core for the 40 ns of
-`benches/encoder_stage1.py` at ss, -40 C, 1.0 V with a 50 ps step (`/usr/bin/time -f %e ngspice
--b stage1.sp`, commit be0bee7, the machine otherwise idle), so 1.75 s a simulated ns. The same
-deck at a 10 ps step gave the same settling within 0.2 %. A bench of about 16 samples runs 19
-periods, 190 ns, so about 330 s a run before the extracted wiring, and its rows ask for 18 runs
-(1.0 and 1.5 V, three temperatures, three corners) and 9 more at 1.2 V for the current. That is
-about 1.9 core-hours (18 runs of 330 s and 9 of about 90 s), 56 minutes on 2 cores, against the 60 minutes of the whole CI. The bench
-therefore needs a leaner plan before it is written, for example fewer samples per run with the
-binding patterns chosen per supply, or the first stage alone for the patterns whose later stages
-have a full period; the logic test already covers every pattern's function.
+The encoder's own bench is not built yet, and its cost was measured first. The schematic block (178
+instances, about 1,800 devices, no wiring) takes 70 s of one core for the 40 ns of
+`benches/encoder_stage1.py` at ss, -40 C, 1.0 V with a 50 ps step (`/usr/bin/time -f %e ngspice -b
+stage1.sp`, commit be0bee7, the machine otherwise idle), so 1.75 s a simulated ns. The same deck at
+a 10 ps step gave the same settling within 0.2 %. A bench of about 16 samples runs 19 periods, 190
+ns, so about 330 s a run before the extracted wiring, and its rows ask for 18 runs (1.0 and 1.5 V,
+three temperatures, three corners) and 9 more at 1.2 V for the current. That is about 1.9 core-hours
+(18 runs of 330 s and 9 of about 90 s), 56 minutes on 2 cores, against the 60 minutes of the whole
+CI. The bench therefore needs a leaner plan before it is written, for example fewer samples per run
+with the binding patterns chosen per supply, or the first stage alone for the patterns whose later
+stages have a full period; the logic test already covers every pattern's function.
 
 ## Earlier steps
 
