@@ -42,7 +42,7 @@ def deck(corner, temperature, vdd, pdk_root):
             lines.append(f"vt{j} t{j} 0 pwl(0 {vdd * a} {EDGE_AT_NS}n {vdd * a} {EDGE_AT_NS + 0.05}n {vdd * b})")
     pins = [f"t{j}" for j in range(design.bins)] + ["ref", "ck"] + [f"code{bit}" for bit in range(7)]
     lines.append(f"xenc {' '.join(pins)} vdd vss tdc_encoder")
-    lines += [".control", "set num_threads=1", "tran 10p 40n"]
+    lines += [".control", "set num_threads=1", "tran 50p 40n"]
     moving = [net for net in registers if re.fullmatch(r"(mux2|xor2)_\d+", net)]
     lines += [f"meas tran s{k} when v(xenc.{net})={vdd / 2} cross=last" for k, net in enumerate(moving)]
     lines += [f'echo "settled {net} $&s{k}"' for k, net in enumerate(moving)]

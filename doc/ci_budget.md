@@ -89,7 +89,7 @@ either. `benches/encoder_stage1.py` is run by hand, not in CI.
 
 The encoder's own bench is not built yet, and its cost was measured first. The schematic block (178
 instances, about 1,800 devices, no wiring) takes 70 s of one core for the 40 ns of
-`benches/encoder_stage1.py` at ss, -40 C, 1.0 V with a 50 ps step (`/usr/bin/time -f %e ngspice -b
+`benches/encoder_stage1.py` at ss, -40 C, 1.0 V with its 50 ps step (`/usr/bin/time -f %e ngspice -b
 stage1.sp`, commit be0bee7, the machine otherwise idle), so 1.75 s a simulated ns. The same deck at
 a 10 ps step gave the same settling within 0.2 %. A bench of about 16 samples runs 19 periods, 190
 ns, so about 330 s a run before the extracted wiring, and its rows ask for 18 runs (1.0 and 1.5 V,
