@@ -410,7 +410,7 @@ name the runs that cover each finding now, all on extracted cells.
      - In part: at ss -40 C, 1.0 V the drawn latch has 1.05 ns D to Q and samples 0.89 ns
        before a 1.97 ns pulse closes, so the first stage has about 8 ns. The typed-out encoder's
        first stage settled 12.0 ns after the latches' Q there on its schematic with minimum
-       gates driving 16 and 30 mux selects, and 3.79 ns with a select driver for each eight
+       gates driving 16 and 30 mux selects, and 3.80 ns with a select driver for each eight
        (``benches/encoder_stage1.py``, doc/sensor.md). Waits for the later stages, the holds and
        the timing table of the extracted block.
    * - C2

@@ -82,14 +82,15 @@ extracted figure once the block is drawn.
 `benches/encoder_stage1.py` times the first stage on the schematic netlist (run by hand, no
 wiring). It moves every latch at once from an edge at bin 10 to one at bin 43, which flips both
 found bits and all 15 window positions, and reports when the last register input settles after
-the latches' Q:
+the latches' Q. The first two columns are its output on the committed block (50 ps step); the last
+is the first typed-out block, without select drivers, run at a 10 ps step:
 
-| corner | first bit (bin 26's compare) | last register input | with the selects on the compares directly |
+| corner | first bit (bin 26's compare) | last register input | without select drivers |
 |---|---|---|---|
-| ss, -40 C, 1.0 V | 0.52 ns | 3.79 ns | 12.02 ns |
+| ss, -40 C, 1.0 V | 0.52 ns | 3.80 ns | 12.02 ns |
 | ss, 125 C, 1.0 V | 0.45 ns | 3.59 ns | 10.22 ns |
-| tt, 27 C, 1.2 V | 0.31 ns | 1.83 ns | 5.61 ns |
-| ff, -40 C, 1.5 V | 0.19 ns | 0.96 ns | 2.79 ns |
+| tt, 27 C, 1.2 V | 0.31 ns | 1.84 ns | 5.61 ns |
+| ff, -40 C, 1.5 V | 0.20 ns | 0.98 ns | 2.79 ns |
 
 At ss, -40 C, 1.0 V the stage has about 8 ns: the latches' Q settle 2.8 ns after CLK, and the
 register can be clocked as late as just before the next pulse opens, about 2 ns after the next CLK
