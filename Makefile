@@ -21,10 +21,9 @@ BIN_L ?= 0.35
 VARIANTS := $(foreach length,l35 l50 l70,$(foreach cell,dl_buffer dl_latch dl_tgate tdc_bin tdc_bin_buffer,$(cell)_$(length))) \
     tdc_bin_w64_l35 tdc_bin_w100_l35
 CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse tdc_clock dff \
-    launch_path clk_spine inv nand2 nor2 xor2 mux2 $(VARIANTS)
-# cells typed out as schematics only: the encoder's select driver and the block, whose layouts are
-# not drawn yet
-SCHEMATIC_CELLS := sel_buf tdc_encoder
+    launch_path clk_spine inv nand2 nor2 xor2 mux2 sel_buf $(VARIANTS)
+# cells typed out as schematics only: the encoder block, whose layout is not drawn yet
+SCHEMATIC_CELLS := tdc_encoder
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))

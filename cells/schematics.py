@@ -237,12 +237,16 @@ MUX2 = [
     gate("MP6", "p", "Y", "x", "VDD"),
 ]
 
-# sel_buf: a select driver for up to eight mux2 selects, its output inverter four times the gate
+# sel_buf: a select driver for up to eight mux2 selects, its output inverter four times the gate.
+# That inverter is two in parallel at half the width each, because 1.68 and 3.36 um are wider
+# than the row's device bands.
 SEL_BUF = [
     gate("MN1", "n", "mid", "A", "VSS"),
     gate("MP1", "p", "mid", "A", "VDD"),
-    ("MN2", "n", "Y", "mid", "VSS", 1.68, 0.15),
-    ("MP2", "p", "Y", "mid", "VDD", 3.36, 0.35),
+    ("MN2a", "n", "Y", "mid", "VSS", 0.84, 0.15),
+    ("MN2b", "n", "Y", "mid", "VSS", 0.84, 0.15),
+    ("MP2a", "p", "Y", "mid", "VDD", 1.68, 0.35),
+    ("MP2b", "p", "Y", "mid", "VDD", 1.68, 0.35),
 ]
 
 # what each cell does as logic, for the test that evaluates a typed-out block; a register passes

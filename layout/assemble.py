@@ -25,6 +25,7 @@ CELLS = {
     "nor2": "gates",
     "xor2": "gates",
     "mux2": "gates",
+    "sel_buf": "gates",
 }
 VARIANTS = variants()
 

@@ -1,11 +1,11 @@
-"""The encoder's gates: inv, nand2, nor2, xor2 and mux2."""
+"""The encoder's gates: inv, nand2, nor2, xor2, mux2 and sel_buf."""
 
 from flop import flush_left, flush_right, m1_path
-from kit import (DIFF_SPACE, LI1, LI_SPACE, M1_HALF, M1_SPACE, P_EDGE, PAD_HALF, POLY, POLY_WIDTH,
-                 STRAP_HALF, STRIP_STEP, contact, path, track)
+from kit import (DIFF_SPACE, LI1, LI_SPACE, M1_HALF, M1_SPACE, MET1, P_EDGE, PAD_HALF, POLY,
+                 POLY_WIDTH, STRAP_HALF, STRIP_STEP, contact, path, track)
 from latch import li_path
 from row import N_BOTTOM, ROW_HEIGHT, Row, merge, on_grid, snap_width
-from schematics import GATE_N, GATE_P
+from schematics import GATE_N, GATE_P, SEL_BUF
 
 N_DEVICE = ("n", *GATE_N, "top")
 P_DEVICE = ("p", *GATE_P, "bottom")
@@ -287,3 +287,59 @@ def xor2(wn=None, wp=None, length=None):
 
     return finish(cell, n, p, {"A": (a_pad, level(0)), "B": (n[1].gate.cx, b_y),
                                "Y": (y_x, level(2))})
+
+
+def sel_buf_devices(wn=None, wp=None, length=None):
+    sizes = {kind: (w, l) for _, kind, _, _, _, w, l in SEL_BUF[2:]}
+    return gate_devices() + [("n", *sizes["n"], "top"), ("p", *sizes["p"], "bottom")]
+
+
+def sel_buf(wn=None, wp=None, length=None):
+    devices = sel_buf_devices()
+    cell = Row("sel_buf", devices)
+
+    # first inverter, drawn as inv is
+    n_model, p_model = cell.generated(*N_DEVICE), cell.generated(*P_DEVICE)
+    shift = on_grid(n_model.right.cx - p_model.right.cx)
+    n_left = P_EDGE - min(0.0, shift)
+    nfet = chain(cell, "n", 1, n_left)[0]
+    pfet = chain(cell, "p", 1, n_left + shift)[0]
+    cell.to_rail(nfet.left, 0.0)
+    cell.to_rail(pfet.left, ROW_HEIGHT)
+    gate_x = strap(cell, nfet, pfet)
+    mid_x = flush_right(nfet.right)
+    m1_path(cell, (mid_x, nfet.right.cy), (mid_x, pfet.right.cy))
+    a_x = on_grid(min(gate_x, mid_x - M1_HALF - M1_SPACE - PAD_HALF))
+
+    # Output inverter as two halves, sources outside and Y in the middle. The nfets stand one
+    # mcon space apart on a diffusion fill, and the pfets share Y's strip, centred over the fill.
+    n_spec, p_spec = devices[2], devices[3]
+    n_wide, p_wide = cell.generated(*n_spec), cell.generated(*p_spec)
+    n_step = n_wide.right.cx - n_wide.left.cx + STRIP_STEP
+    p_step = p_wide.right.cx - p_wide.left.cx
+    y_offset = (n_wide.right.cx + n_step + n_wide.left.cx) / 2 - n_wide.diff.left
+    p_left = pfet.diff.right + DIFF_SPACE
+    n_left = on_grid(max(nfet.diff.right + DIFF_SPACE,
+                         p_left + p_wide.right.cx - p_wide.diff.left - y_offset))
+    y_x = on_grid(n_left + y_offset)
+    n_a = cell.fet(*n_spec, n_left)
+    n_b = cell.fet(*n_spec, on_grid(n_left + n_step))
+    merge(cell, n_a, n_b)
+    p_a = cell.fet(*p_spec, on_grid(y_x - (p_wide.right.cx - p_wide.diff.left)))
+    p_b = cell.fet(*p_spec, on_grid(p_a.diff.left + p_step))
+    cell.to_rail(n_a.left, 0.0)
+    cell.to_rail(n_b.right, 0.0)
+    cell.to_rail(p_a.left, ROW_HEIGHT)
+    cell.to_rail(p_b.right, ROW_HEIGHT)
+    m1_path(cell, (y_x, n_a.right.cy), (y_x, p_a.right.cy))
+
+    # mid to both halves' gates on li1, its contact kept one li1 space clear of A's strap
+    link_y = on_grid(p_a.gate.bottom - LI_SPACE - STRAP_HALF - 0.2)
+    straps = [strap(cell, n_a, p_a), strap(cell, n_b, p_b)]
+    link_x = on_grid(gate_x + 2 * STRAP_HALF + LI_SPACE + 0.2)
+    cell.mcon(link_x, link_y)
+    cell.box(MET1, mid_x - M1_HALF, link_y - PAD_HALF, link_x, link_y + PAD_HALF)
+    li_path(cell, (link_x, link_y), (straps[-1], link_y))
+
+    pin(cell, "A", a_x, IN_HIGH)
+    return finish(cell, [nfet, n_a, n_b], [pfet, p_a, p_b], {"Y": (y_x, IN_HIGH)})

@@ -84,7 +84,7 @@ def test_devices_tcl_stops_on_a_garbled_line(tmp_path):
 
 # the encoder's gates in the common row
 
-GATES = ("inv", "nand2", "nor2", "xor2", "mux2")
+GATES = ("inv", "nand2", "nor2", "xor2", "mux2", "sel_buf")
 
 
 @pytest.fixture(scope="module")

@@ -1,8 +1,8 @@
 # Leaf cells
 
-Every block of the droop monitor is built from thirteen leaf cells: three delay-line elements, the
+Every block of the droop monitor is built from fourteen leaf cells: three delay-line elements, the
 TDC's sampling latch and its bin, the two cells of the sampling-clock spine, a D flop for
-registers, and the encoder's five gates. All devices are lvt (nfet_01v8_lvt and pfet_01v8_lvt),
+registers, and the encoder's five gates and its select driver. All devices are lvt (nfet_01v8_lvt and pfet_01v8_lvt),
 drawn by Magic's generator and wired with klayout.db (`layout/`). The schematics in `cells/` are
 typed out by `cells/schematics.py`.
 
@@ -448,13 +448,11 @@ For 48 bins that is 163 uA at ff, 125 C, inside the plan's 168 uA line for M = 4
 
 ## The encoder's gates
 
-Five of the encoder's gates are drawn. Its select driver `sel_buf`, an inverter at the gate size
-into one four times as wide, came later with the encoder's timing and is a schematic only so far.
-
-`inv`, `nand2`, `nor2`, `xor2` and `mux2` are drawn by `layout/gates.py` in the common row, with
-its rails, taps, wells and 0.46 um sites, so that they abut in any order, mirrored or not. Every
-nfet is W 0.42, L 0.15 um and every pfet W 0.84, L 0.35 um, both lvt, since each gate sits on the
-search's path. A gate puts all its nfets on one diffusion and all its pfets on another. The pfets
+The encoder's five gates and its select driver `sel_buf`, an inverter at the gate size into one
+four times as wide, are drawn by `layout/gates.py` in the common row, with its rails, taps, wells
+and 0.46 um sites, so that they abut in any order, mirrored or not. Every nfet is L 0.15 um and
+every pfet L 0.35 um, both lvt, since each gate sits on the search's path, and all are W 0.42 and
+0.84 um but for the output inverter of `sel_buf`. A gate puts all its nfets on one diffusion and all its pfets on another. The pfets
 share their facing strips, while the nfets stand one mcon space apart on a diffusion fill, because
 a strip shared at L 0.15 um would bring a gate pad within 0.2 um of the next gate. Gate pads face
 the channel and are joined on li1, straight where they line up and with one jog where the nfet
@@ -467,6 +465,7 @@ pitch of 0.80 um has drifted from the pfet pitch of 0.64 um.
 | `nor2` | 2 nfets in parallel, 2 pfets in series | 2.30 um | 17.3 um2 | 3.41 fF |
 | `xor2` | inverters of A and B, and an AOI22 of A, B and their complements (12 devices) | 5.06 um | 38.1 um2 | 9.90 fF |
 | `mux2` | select inverter, two tristate inverters onto x, output inverter (12 devices) | 5.06 um | 38.1 um2 | 9.03 fF |
+| `sel_buf` | an inverter at the gate size into one of 2 nfets 0.84/0.15 and 2 pfets 1.68/0.35 in parallel | 3.22 um | 24.2 um2 | 5.22 fF |
 
 The tristates of `mux2` take complementary selects, so its nfets read S, A, sb, S, B, x from left
 to right and its pfets S, A, S, sb, B, x. The middle pair crosses, S on li1 and sb in poly. No
@@ -475,6 +474,11 @@ drawn has A, B, A, ab, bb, B below and A, B, ab, bb, A, B above. A crosses from 
 the fifth in poly, and ab and bb each step one column left on li1. Y then rises in the middle on
 met1, and B, whose columns lie on both sides of it, runs on met1 in the VSS band, to which its two
 nfets turn their gate pads.
+
+The schematic's output inverter of `sel_buf`, 1.68/3.36 um, is wider than the row's device bands,
+so it is typed out and drawn as two inverters of half the width in parallel. Their nfets stand on
+one diffusion fill with Y between them, their pfets share Y's strip, and mid reaches all four
+gates on one li1 run across the channel.
 
 Ports are met1 pads with their text at these places, x from the cell's left edge and y from the
 centre of the VSS rail. VSS and VDD are the rails.
@@ -486,13 +490,15 @@ centre of the VSS rail. VSS and VDD are the rails.
 | `nor2` | 0.595, 2.515 | 1.315, 1.805 | | 0.95, 2.16 |
 | `xor2` | 0.635, 1.805 | 1.3, 0.825 | | 2.29, 2.665 |
 | `mux2` | 1.29, 2.235 | 3.7, 1.805 | 0.635, 2.665 | 4.765, 2.235 |
+| `sel_buf` | 0.555, 2.515 | | | 2.165, 2.515 |
 
-All five pass drc, lvs and pex in `signoff run signoff/droop_monitor.toml` after `make views`,
+All six pass drc, lvs and pex in `signoff run signoff/droop_monitor.toml` after `make views`,
 which ends SIGNOFF OPEN with only the specification rows of the pending list open.
 `tests/test_layout.py` draws each gate from freshly generated devices and holds its rails, n-well,
 edge clearances and port labels to the row. Sign-off's abutment check runs only on cells declared
 as row cells, and no cell of this library is, so a scratch cell (not kept) placed every ordered
 pair of the five gates and the `dff` edge to edge, each cell plain or mirrored, under a copy of
-the pair in a row flipped onto the shared VDD rail. All 144 pairs passed sign-off's drc. A row of
+the pair in a row flipped onto the shared VDD rail. All 144 pairs passed sign-off's drc. That
+check was made before `sel_buf` was drawn. A row of
 the gates with every cell overlapping the next by 0.1 um failed it on diffusion spacing, so the
 check does look across the cell edges.
