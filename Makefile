@@ -21,15 +21,16 @@ BIN_L ?= 0.35
 VARIANTS := $(foreach length,l35 l50 l70,$(foreach cell,dl_buffer dl_latch dl_tgate tdc_bin tdc_bin_buffer,$(cell)_$(length))) \
     tdc_bin_w64_l35 tdc_bin_w100_l35
 CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse tdc_clock dff \
-    launch_path clk_spine inv nand2 nor2 xor2 mux2 sel_buf $(VARIANTS)
-# cells typed out as schematics only: the encoder block, whose layout is not drawn yet
-SCHEMATIC_CELLS := tdc_encoder
+    launch_path clk_spine inv nand2 nor2 xor2 mux2 sel_buf tdc_encoder $(VARIANTS)
+# cells typed out as schematics only, whose layouts are not drawn yet
+SCHEMATIC_CELLS :=
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))
-# the layouts take their device tables from the schematic script, found on PYTHONPATH
-LAYOUT_SOURCES := $(wildcard layout/*.py) cells/schematics.py
-ASSEMBLE = PYTHONPATH=cells$${PYTHONPATH:+:$$PYTHONPATH} $(KLAYOUT_PYTHON) layout/assemble.py
+# The layouts take their device tables from the schematic script, found on PYTHONPATH. The
+# encoder's layout places the instances its generator types out, which need the package's model.
+LAYOUT_SOURCES := $(wildcard layout/*.py) cells/schematics.py cells/tdc_encoder.py sizing/droop_sensor.json
+ASSEMBLE = PYTHONPATH=cells:src$${PYTHONPATH:+:$$PYTHONPATH} $(KLAYOUT_PYTHON) layout/assemble.py
 
 .PHONY: views netlists layouts rules signoff test check characterise models-check sizing clean FORCE
 

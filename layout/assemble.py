@@ -26,6 +26,7 @@ CELLS = {
     "xor2": "gates",
     "mux2": "gates",
     "sel_buf": "gates",
+    "tdc_encoder": "encoder",
 }
 VARIANTS = variants()
 

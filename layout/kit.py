@@ -19,6 +19,8 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -33,8 +35,19 @@ M2_WIDTH = 0.14
 M2_SPACE = 0.14
 DIFF_SPACE = 0.27
 POLY_WIDTH = 0.15
+M3_WIDTH = 0.3
+M3_SPACE = 0.3
 CONTACT = 0.17
 VIA = 0.15
+VIA2_SIZE = 0.2
+
+# via1 pads: enclosure 0.055 um, and 0.085 um on two opposite sides
+VIA1_NARROW = 0.055
+VIA1_WIDE = 0.085
+# via2: met2 encloses it by 0.04 um, and 0.085 um on two opposite sides, met3 by 0.065 um
+VIA2_M2_NARROW = 0.04
+VIA2_M2_WIDE = 0.085
+VIA2_M3 = 0.065
 
 # poly on field keeps this far from diffusion (0.075 um rule)
 POLY_FIELD = 0.08
@@ -95,9 +108,17 @@ class Drawing:
         """met1 to met2: enclosure 0.055, and 0.085 along wide_x."""
         h = VIA / 2
         self.box(VIA1, x - h, y - h, x + h, y + h)
-        ex, ey = (0.085, 0.055) if wide_x else (0.055, 0.085)
+        ex, ey = (VIA1_WIDE, VIA1_NARROW) if wide_x else (VIA1_NARROW, VIA1_WIDE)
         self.box(MET1, x - h - ex, y - h - ey, x + h + ex, y + h + ey)
         self.box(MET2, x - h - ex, y - h - ey, x + h + ex, y + h + ey)
+
+    def via2(self, x, y):
+        """met2 to met3, the met2 pad long along y."""
+        h = VIA2_SIZE / 2
+        self.box(VIA2, x - h, y - h, x + h, y + h)
+        self.box(MET2, x - h - VIA2_M2_NARROW, y - h - VIA2_M2_WIDE, x + h + VIA2_M2_NARROW,
+                 y + h + VIA2_M2_WIDE)
+        self.box(MET3, x - h - VIA2_M3, y - h - VIA2_M3, x + h + VIA2_M3, y + h + VIA2_M3)
 
     def port(self, name, x, y, metal=1):
         label, pin = (MET1_LABEL, MET1_PIN) if metal == 1 else (MET2_LABEL, MET2_PIN)

@@ -1,0 +1,250 @@
+"""The encoder block: its typed-out instances in one row of abutted cells, wired over a channel."""
+
+import os
+
+import klayout.db as db
+
+import flop
+import gates
+from kit import (M2_SPACE, M2_WIDTH, M3_SPACE, MET1, MET2, MET3, VIA, VIA1_NARROW, VIA1_WIDE,
+                 VIA2_M2_NARROW, VIA2_M3, VIA2_SIZE, Drawing, um)
+from row import RAIL, ROW_HEIGHT
+from tdc_encoder import CODE_BITS, sizing_encoder
+
+SIZING = os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "sizing",
+                      "droop_sensor.json")
+
+LEAVES = {"inv": gates, "nand2": gates, "nor2": gates, "xor2": gates, "mux2": gates,
+          "sel_buf": gates, "dff": flop}
+SUPPLIES = ("VDD", "VSS")
+
+# met2 verticals, one per pin, each rising from a via1 on the pin's met1 to its net's track
+M2_HALF = M2_WIDTH / 2
+VIA2_M2_HALF = VIA2_SIZE / 2 + VIA2_M2_NARROW
+PITCH = VIA2_M2_HALF + M2_SPACE + M2_HALF
+EDGE = M2_SPACE / 2
+
+# met3 tracks in the channel above the row, as wide as a via2's met3 pad
+TRACK = VIA2_SIZE + 2 * VIA2_M3
+TRACK_PITCH = TRACK + M3_SPACE
+CHANNEL_BOTTOM = ROW_HEIGHT + 1.0
+TRACK_MIN = 1.0
+
+# the VSS rail's tie to its track, past the row's right end
+TIE_OFFSET = 0.6
+
+# candidate via1 centres on a pin's met1, um
+STEP_X, STEP_Y = 0.005, 0.02
+REACH = 3.0
+CANDIDATES = 80
+
+
+def pad_half(wide_x):
+    """Half sizes of a via1's pad along x and y."""
+    wide, narrow = VIA / 2 + VIA1_WIDE, VIA / 2 + VIA1_NARROW
+    return (wide, narrow) if wide_x else (narrow, wide)
+
+
+def box(x1, y1, x2, y2):
+    return db.Region(db.Box(um(x1), um(y1), um(x2), um(y2)))
+
+
+# pin access in the leaf cells
+
+def pin_options(drawing):
+    """For each signal pin, via1 centres (x, y, wide_x) where the via's met1 pad keeps the spacing
+    rule to the cell's other nets and leaves no notch on its own, nearest the label first."""
+    metal = db.Region(drawing.cell.begin_shapes_rec(drawing.layer(MET1))).merged()
+    space = um(M2_SPACE)
+    options = {}
+    for name, (x, y) in drawing.labels().items():
+        if name in SUPPLIES:
+            continue
+        own = metal.interacting(box(x - 0.001, y - 0.001, x + 0.001, y + 0.001))
+        others = metal - own
+        bounds = own.bbox()
+        points = []
+        for i in range(int((bounds.width() * 0.001) / STEP_X) + 1):
+            px = round(bounds.left * 0.001 + i * STEP_X, 3)
+            if abs(px - x) > REACH:
+                continue
+            for j in range(int((bounds.height() * 0.001) / STEP_Y) + 1):
+                py = round(bounds.bottom * 0.001 + j * STEP_Y, 3)
+                if abs(py - y) <= REACH:
+                    points.append((abs(px - x) + abs(py - y), px, py))
+        points.sort()
+        found, columns = [], set()
+        for _, px, py in points:
+            h = VIA / 2
+            if not (box(px - h, py - h, px + h, py + h) - own).is_empty():
+                continue
+            for wide_x in (False, True):
+                hx, hy = pad_half(wide_x)
+                pad = box(px - hx, py - hy, px + hx, py + hy)
+                if (px, wide_x) in columns or not (others & pad.sized(space - 1)).is_empty():
+                    continue
+                joined = (own + pad).merged()
+                if not joined.notch_check(space).is_empty() or not joined.width_check(space).is_empty():
+                    continue
+                found.append((px, py, wide_x))
+                columns.add((px, wide_x))
+            if len(found) >= CANDIDATES:
+                break
+        if not found:
+            raise RuntimeError(f"{drawing.cell.name}: no room for a via1 on pin {name}")
+        options[name] = found
+    return options
+
+
+def shapes(access, top):
+    x, y, wide_x = access
+    hx, hy = pad_half(wide_x)
+    return [(x - hx, y - hy, x + hx, y + hy), (x - M2_HALF, y, x + M2_HALF, top)]
+
+
+def apart(a, b, top):
+    if abs(a[0] - b[0]) < PITCH - 1e-9:
+        return False
+    for p in shapes(a, top):
+        for q in shapes(b, top):
+            gap_x = max(q[0] - p[2], p[0] - q[2])
+            gap_y = max(q[1] - p[3], p[1] - q[3])
+            if gap_x < M2_SPACE - 1e-9 and gap_y < M2_SPACE - 1e-9:
+                return False
+    return True
+
+
+def pin_access(drawing):
+    """One via1 for each signal pin of a leaf cell, chosen so that all their met2 verticals rise
+    apart and keep half a spacing inside the cell's edges, so that any two cells abut."""
+    for layer in (MET2, MET3):
+        if not drawing.cell.bbox_per_layer(drawing.layer(layer)).empty():
+            raise RuntimeError(f"{drawing.cell.name}: uses met2 or met3, where the verticals run")
+    top = ROW_HEIGHT + 1.0
+    options = pin_options(drawing)
+    margin = {name: [a for a in found
+                     if a[0] - max(pad_half(a[2])[0], VIA2_M2_HALF) >= EDGE - 1e-9
+                     and a[0] + max(pad_half(a[2])[0], VIA2_M2_HALF) <= drawing.width - EDGE + 1e-9]
+              for name, found in options.items()}
+    names = sorted(margin, key=lambda name: len(margin[name]))
+
+    def search(chosen):
+        if len(chosen) == len(names):
+            return chosen
+        for option in margin[names[len(chosen)]]:
+            if all(apart(option, other, top) for other in chosen):
+                result = search(chosen + [option])
+                if result:
+                    return result
+        return None
+
+    chosen = search([])
+    if chosen is None:
+        raise RuntimeError(f"{drawing.cell.name}: no via1 places keep the pins' met2 apart")
+    return dict(zip(names, chosen))
+
+
+# the block
+
+def tdc_encoder_devices(wn=None, wp=None, length=None):
+    devices = []
+    for name, module in LEAVES.items():
+        for device in getattr(module, name + "_devices")():
+            if device not in devices:
+                devices.append(device)
+    return devices
+
+
+def left_edge(spans):
+    """Tracks for net spans (net, left, right): each on the lowest track whose last span ends one
+    met3 space before it begins."""
+    ends, assigned = [], {}
+    for net, left, right in sorted(spans, key=lambda span: span[1]):
+        for index, end in enumerate(ends):
+            if end + M3_SPACE <= left + 1e-9:
+                ends[index] = right
+                assigned[net] = index
+                break
+        else:
+            assigned[net] = len(ends)
+            ends.append(right)
+    return assigned, len(ends)
+
+
+def tdc_encoder(wn=None, wp=None, length=None):
+    design = sizing_encoder(SIZING)
+    block = design.build()
+    cell = Drawing("tdc_encoder")
+
+    # leaf cells and their pin access
+    leaves = {}
+    for name, module in LEAVES.items():
+        drawing = getattr(module, name)()
+        leaves[name] = (drawing, pin_access(drawing))
+
+    # the row, in the order the generator types the instances out
+    x = 0.0
+    pins, labels = {}, {}
+    for _, name, nets in block.instances:
+        drawing, access = leaves[name]
+        child = cell.adopt(drawing)
+        cell.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), 0)))
+        places = drawing.labels(x)
+        for pin, net in nets.items():
+            if pin in SUPPLIES:
+                continue
+            ax, ay, wide_x = access[pin]
+            pins.setdefault(net, []).append((round(x + ax, 3), ay, wide_x))
+            labels.setdefault(net, places[pin])
+        x = round(x + drawing.width, 3)
+    width = x
+
+    # pins tied to VDD take a via1 onto the rail they rise through
+    for px, py, wide_x in pins.pop("VDD", []):
+        cell.via1(px, py, wide_x)
+        cell.box(MET2, px - M2_HALF, py, px + M2_HALF, ROW_HEIGHT)
+        cell.via1(px, ROW_HEIGHT, True)
+
+    # pins tied to VSS reach the rail through a track and a tie past the row's end
+    if "VSS" in pins:
+        tie = width + TIE_OFFSET
+        cell.box(MET1, width - RAIL, -RAIL / 2, tie + RAIL / 2, RAIL / 2)
+        cell.via1(tie, 0.0, True)
+        pins["VSS"].append((tie, 0.0, True))
+
+    # one met3 track for each net with two pins or more
+    columns = sorted(p[0] for net in pins for p in pins[net])
+    for left, right in zip(columns, columns[1:]):
+        if right - left < PITCH - 1e-9:
+            raise RuntimeError(f"tdc_encoder: met2 verticals at {left} and {right} um crowd")
+    spans = []
+    for net, places in pins.items():
+        if len(places) < 2:
+            continue
+        xs = [p[0] for p in places]
+        left, right = min(xs) - TRACK / 2, max(xs) + TRACK / 2
+        if right - left < TRACK_MIN:
+            right = left + TRACK_MIN
+        spans.append((net, left, right))
+    tracks, count = left_edge(spans)
+    for net, left, right in spans:
+        y = CHANNEL_BOTTOM + tracks[net] * TRACK_PITCH
+        cell.box(MET3, left, y - TRACK / 2, right, y + TRACK / 2)
+        for px, py, wide_x in pins[net]:
+            if py > 0.0:
+                cell.via1(px, py, wide_x)
+            cell.box(MET2, px - M2_HALF, py, px + M2_HALF, y)
+            cell.via2(px, y)
+
+    # ports
+    names = ([f"T{j}" for j in range(design.bins)] + ["REF", "CK"]
+             + [f"CODE{bit}" for bit in range(CODE_BITS)])
+    for name in names:
+        if name not in labels:
+            raise RuntimeError(f"tdc_encoder: port {name} reaches no pin")
+        cell.port(name, *labels[name])
+    cell.port("VSS", width / 2, 0.0)
+    cell.port("VDD", width / 2, ROW_HEIGHT)
+    cell.width = width
+    cell.tracks = count
+    return cell
