@@ -171,6 +171,42 @@ def left_edge(spans):
     return assigned, len(ends)
 
 
+def placement(instances):
+    """The generator's order, with each register moved next to what drives its D, or for a
+    port, next to the first gate that reads it, so that no latch's Q runs the row's length."""
+    gates_first = [instance for instance in instances if instance[1] != "dff"]
+    registers = [instance for instance in instances if instance[1] == "dff"]
+    drivers = {nets["Y"]: instance[0] for instance in gates_first for nets in [instance[2]]}
+    readers = {}
+    for name, _, nets in gates_first:
+        for pin, net in nets.items():
+            if pin not in SUPPLIES and pin != "Y":
+                readers.setdefault(net, name)
+    anchors = {}
+    for name, _, nets in registers:
+        anchors[name] = drivers.get(nets["D"]) or readers.get(nets["D"])
+        drivers[nets["Q"]] = name
+    for name, _, nets in registers:
+        if anchors[name] is None:
+            anchors[name] = drivers.get(nets["D"])
+
+    order = list(gates_first)
+    waiting = list(registers)
+    while waiting:
+        placed = {instance[0]: index for index, instance in enumerate(order)}
+        ready = [instance for instance in waiting if anchors[instance[0]] in placed]
+        if not ready:
+            raise RuntimeError("tdc_encoder: a register has no placed driver or reader")
+        for instance in ready:
+            index = placed[anchors[instance[0]]] + 1
+            while index < len(order) and order[index][1] == "dff":
+                index += 1
+            order.insert(index, instance)
+            placed = {instance[0]: index for index, instance in enumerate(order)}
+            waiting.remove(instance)
+    return order
+
+
 def tdc_encoder(wn=None, wp=None, length=None):
     design = sizing_encoder(SIZING)
     block = design.build()
@@ -182,10 +218,10 @@ def tdc_encoder(wn=None, wp=None, length=None):
         drawing = getattr(module, name)()
         leaves[name] = (drawing, pin_access(drawing))
 
-    # the row, in the order the generator types the instances out
+    # the row
     x = 0.0
     pins, labels = {}, {}
-    for _, name, nets in block.instances:
+    for _, name, nets in placement(block.instances):
         drawing, access = leaves[name]
         child = cell.adopt(drawing)
         cell.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), 0)))

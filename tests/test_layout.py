@@ -138,3 +138,43 @@ def test_a_gate_keeps_the_rails_wells_and_ports_of_the_row(name, gate_devices, m
 
     ports = {port for port, _ in schematics.fixed_cells()[name][0]}
     assert set(drawing.labels()) == ports | {"VDD", "VSS"}
+
+
+# the encoder block
+
+@pytest.mark.parametrize("name", GATES)
+def test_every_pin_of_a_gate_takes_its_own_met2_vertical(name, gate_devices, monkeypatch):
+    import encoder
+    import gates
+
+    monkeypatch.setattr(row, "DEVICE_DIR", gate_devices)
+    drawing = getattr(gates, name)()
+    access = encoder.pin_access(drawing)
+    assert set(access) == set(drawing.labels()) - {"VDD", "VSS"}
+    columns = sorted(x for x, _, _ in access.values())
+    assert all(right - left >= encoder.PITCH - 1e-9 for left, right in zip(columns, columns[1:]))
+
+
+def test_the_encoder_places_each_register_beside_its_input():
+    import encoder
+    from tdc_encoder import sizing_encoder
+
+    instances = sizing_encoder(encoder.SIZING).build().instances
+    order = encoder.placement(instances)
+    assert sorted(order) == sorted(instances)
+    for index, (_, cell, nets) in enumerate(order):
+        if cell != "dff":
+            continue
+        before = index - 1
+        while order[before][1] == "dff" and nets["D"] not in order[before][2].values():
+            before -= 1
+        assert nets["D"] in order[before][2].values()
+
+
+def test_tracks_share_a_height_only_a_met3_space_apart():
+    import encoder
+
+    tracks, count = encoder.left_edge([("a", 0.0, 2.0), ("b", 2.2, 3.0), ("c", 2.3, 4.0),
+                                       ("d", 4.3, 5.0)])
+    assert count == 2
+    assert tracks == {"a": 0, "b": 1, "c": 0, "d": 0}
