@@ -33,6 +33,9 @@ TRACK_MIN = 1.0
 # the VSS rail's tie to its track, past the row's right end
 TIE_OFFSET = 0.6
 
+# ports rise on met2 past the top track, so that they can be reached from above the block
+PORT_RISE = 1.0
+
 # candidate via1 centres on a pin's met1, um
 STEP_X, STEP_Y = 0.005, 0.02
 REACH = 3.0
@@ -220,18 +223,16 @@ def tdc_encoder(wn=None, wp=None, length=None):
 
     # the row
     x = 0.0
-    pins, labels = {}, {}
+    pins = {}
     for _, name, nets in placement(block.instances):
         drawing, access = leaves[name]
         child = cell.adopt(drawing)
         cell.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), 0)))
-        places = drawing.labels(x)
         for pin, net in nets.items():
             if pin in SUPPLIES:
                 continue
             ax, ay, wide_x = access[pin]
             pins.setdefault(net, []).append((round(x + ax, 3), ay, wide_x))
-            labels.setdefault(net, places[pin])
         x = round(x + drawing.width, 3)
     width = x
 
@@ -263,8 +264,9 @@ def tdc_encoder(wn=None, wp=None, length=None):
             right = left + TRACK_MIN
         spans.append((net, left, right))
     tracks, count = left_edge(spans)
+    heights = {net: CHANNEL_BOTTOM + tracks[net] * TRACK_PITCH for net in tracks}
     for net, left, right in spans:
-        y = CHANNEL_BOTTOM + tracks[net] * TRACK_PITCH
+        y = heights[net]
         cell.box(MET3, left, y - TRACK / 2, right, y + TRACK / 2)
         for px, py, wide_x in pins[net]:
             if py > 0.0:
@@ -272,13 +274,21 @@ def tdc_encoder(wn=None, wp=None, length=None):
             cell.box(MET2, px - M2_HALF, py, px + M2_HALF, y)
             cell.via2(px, y)
 
-    # ports
+    # Ports on met2 above the channel, each on the vertical of its first pin. A port with one pin
+    # has no track, so its vertical starts at the pin.
+    top = CHANNEL_BOTTOM + (count - 1) * TRACK_PITCH + TRACK / 2 + PORT_RISE
     names = ([f"T{j}" for j in range(design.bins)] + ["REF", "CK"]
              + [f"CODE{bit}" for bit in range(CODE_BITS)])
     for name in names:
-        if name not in labels:
+        if name not in pins:
             raise RuntimeError(f"tdc_encoder: port {name} reaches no pin")
-        cell.port(name, *labels[name])
+        px, py, wide_x = pins[name][0]
+        if name in heights:
+            py = heights[name]
+        else:
+            cell.via1(px, py, wide_x)
+        cell.box(MET2, px - M2_HALF, py, px + M2_HALF, top)
+        cell.port(name, px, top - M2_HALF, metal=2)
     cell.port("VSS", width / 2, 0.0)
     cell.port("VDD", width / 2, ROW_HEIGHT)
     cell.width = width
