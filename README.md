@@ -35,7 +35,7 @@ everything of the specification that is not built or not met yet.
 | `dl_*_l35`, `_l50`, `_l70`; `tdc_bin*_l35`, `_l50`, `_l70`; `tdc_bin_w64_l35`, `tdc_bin_w100_l35` | the line elements and bins at fixed W and each L the size step may choose, and the bin at Wn/Wp 0.64/1.28 and 1.0/2.0 um, for characterisation |
 | `inv`, `nand2`, `nor2`, `xor2`, `mux2` | the encoder's lvt gates, the mux with its own select buffer, drawn in the common row |
 | `sel_buf` | the encoder's driver for eight mux selects, drawn in the common row |
-| `tdc_encoder` | the centred binary search over the sampled bins, typed out by `cells/tdc_encoder.py` for the committed sizing; a schematic only so far (doc/sensor.md) |
+| `tdc_encoder` | the centred binary search over the sampled bins, typed out by `cells/tdc_encoder.py` for the committed sizing and drawn from the same instances by `layout/encoder.py` (doc/sensor.md) |
 
 Sizes and the reasons for them are in `doc/cells.md`.
 

@@ -1,8 +1,8 @@
 # Droop sensor: rules for the parts still to build
 
 The sensor itself (line, TDC chain, code register) and its `vsweep` bench are not built yet. The
-size step that sizes them is (doc/sizing.md), and so is the encoder as a typed-out schematic held
-to its model as logic (below). A second review of the plan (doc/design_review.rst, findings R2-1
+size step that sizes them is (doc/sizing.md), and so is the encoder, typed out, held to its model
+as logic and drawn (below). A second review of the plan (doc/design_review.rst, findings R2-1
 to R2-9) changed how the encoder ends its search, how the launch phase is calibrated and how
 `vsweep` and `monitor` read codes. These rules hold for the parts when they are built, and each
 finding stays on `signoff/pending` until the part and its covering test exist.
@@ -71,13 +71,54 @@ and the older edge past bins 50 to 53. The first zero is at position 25 (bin 20)
 
 Bin 0 reads one and the search does not end at bin 53, so the code is 25 - 5 = 20.
 
-The block's layout, its bench and timing table, and the load it puts on each latch's Q are not
-done yet (`signoff/pending`). From the schematic alone the load is already more than the 2 fF
-that `benches/cell_current.sp` puts on each Q: a latch that feeds a mux input sees the gates of
-one nfet (0.42/0.15 um) and one pfet (0.84/0.35 um), 3.0 fF at Cox = 8.33 fF/um2, and bin 26,
-which the first level compares directly, sees the two input devices of `xor2`'s AOI and its
-input inverter, 5.9 fF. That is before any wiring, so the bench's load is to be raised to the
-extracted figure once the block is drawn.
+### The layout
+
+`layout/encoder.py` draws `tdc_encoder` from the instance list that `cells/tdc_encoder.py` types
+out, so that the drawing and the schematic come from one source. The 178 cells abut in one row in
+the generator's order, except that each register stands next to the gate that drives its D, or
+for a port, next to the first gate that reads it. Every net with two pins or more has a met3
+track in a channel above the row, and each of its pins rises to that track on a met2 vertical of
+its own, from a via1 on the pin's met1 to a via2 on the track. No leaf cell draws met2 or met3.
+The script puts each via1 where its pad keeps the met1 rules inside the leaf cell, where the
+cell's verticals stay 0.35 um apart (a via2's pad, one space and half a wire), and where they keep
+half a space inside the cell's edges, so that any two cells abut. Tracks whose spans are one met3
+space apart share a height. A pin tied to VDD rises to the VDD rail and takes a via1 there, and
+the pins tied to VSS share a track that drops to the VSS rail past the row's right end. Each port
+continues on met2 from its first pin's vertical to 1 um above the top track, where it is labelled,
+so that the ports can be reached from above the block.
+
+| figure | value |
+|---|---|
+| size | 843.56 x 24.42 um, of which the row is 842.72 um long |
+| met3 tracks | 25, at a pitch of 0.63 um |
+| area (signoff) | 20,596 um2 |
+| wiring (signoff) | 3,389 fF |
+| devices | 1,861 |
+
+After `make views`, `signoff run signoff/droop_monitor.toml` passed drc, lvs and pex on the block
+along with the other 34 cells and ended SIGNOFF OPEN with only specification rows of the pending
+list open. The one row makes a long, thin block, and it is to be folded once the sensor's floor
+plan fixes the block's outline.
+
+### Load on the latches
+
+The load the block puts on each latch's Q is more than the 2 fF that `benches/cell_current.sp`
+puts there. The schematic alone gave 3.0 to 5.9 fF. A latch that feeds a mux input sees the gates
+of one nfet (0.42/0.15 um) and one pfet (0.84/0.35 um), 3.0 fF at Cox = 8.33 fF/um2, and bin 26,
+which the first level compares directly, sees the two input devices of `xor2`'s AOI and its input
+inverter, 5.9 fF. On the extracted block (`signoff extract signoff/droop_monitor.toml`) each T net
+carries the same gate figure plus every extracted capacitance that touches it, which includes its
+port's rise to the top edge:
+
+| T input | drives | gates | wiring | load |
+|---|---|---|---|---|
+| 51 inputs, all but T0, T26 and T53 | one mux input | 2.97 fF | 3.06 to 3.75 fF | 6.03 (T42) to 6.72 fF (T40) |
+| T26 | the first level's compare | 5.95 fF | 4.34 fF | 10.29 fF |
+| T0 | one mux input and a register's D | 2.97 fF | 7.39 fF | 10.37 fF |
+| T53 | one mux input and a register's D | 2.97 fF | 7.51 fF | 10.49 fF |
+
+So the load runs from 6.03 fF on T42 to 10.49 fF on T53. The registers on T0 and T53 also load
+those two with the drains of the dff's input gate, which the table leaves out.
 
 `benches/encoder_stage1.py` times the first stage on the schematic netlist (run by hand, no
 wiring). It moves every latch at once from an edge at bin 10 to one at bin 43, which flips both
