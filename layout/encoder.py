@@ -1,4 +1,4 @@
-"""The encoder block: its typed-out instances in one row of abutted cells, wired over a channel."""
+"""The encoder block: its typed-out instances in rows of abutted cells, wired over channels."""
 
 import os
 
@@ -6,8 +6,9 @@ import klayout.db as db
 
 import flop
 import gates
-from kit import (M2_SPACE, M2_WIDTH, M3_SPACE, MET1, MET2, MET3, VIA, VIA1_NARROW, VIA1_WIDE,
-                 VIA2_M2_NARROW, VIA2_M3, VIA2_SIZE, Drawing, um)
+from kit import (M2_SPACE, M2_WIDTH, M3_SPACE, M4_SPACE, MET1, MET2, MET3, MET4, VIA,
+                 VIA1_NARROW, VIA1_WIDE, VIA2_M2_NARROW, VIA2_M3, VIA2_SIZE, VIA3_M4, VIA3_SIZE,
+                 Drawing, um)
 from row import RAIL, ROW_HEIGHT
 from tdc_encoder import CODE_BITS, sizing_encoder
 
@@ -30,11 +31,22 @@ TRACK_PITCH = TRACK + M3_SPACE
 CHANNEL_BOTTOM = ROW_HEIGHT + 1.0
 TRACK_MIN = 1.0
 
-# the VSS rail's tie to its track, past the row's right end
-TIE_OFFSET = 0.6
+# rows, each with its channel above it, the next row this far above the top track
+ROWS = 3
+ROW_GAP = 1.0
 
-# ports rise on met2 past the top track, so that they can be reached from above the block
+# met4 columns join a net's tracks in several rows, and carry each port to the top edge
+COLUMN = VIA3_SIZE + 2 * VIA3_M4
+COLUMN_PITCH = COLUMN + M4_SPACE
 PORT_RISE = 1.0
+
+# tracks run this far past their last via, for the via3's met3 pad
+TRACK_END = 0.25
+
+# each row's VSS tie to its track, left of the row, and the rails' straps beyond
+TIE_OFFSET = 0.6
+STRAP_OFFSET = 1.0
+STRAP = 0.5
 
 # candidate via1 centres on a pin's met1, um
 STEP_X, STEP_Y = 0.005, 0.02
@@ -214,6 +226,8 @@ def tdc_encoder(wn=None, wp=None, length=None):
     design = sizing_encoder(SIZING)
     block = design.build()
     cell = Drawing("tdc_encoder")
+    ports = ([f"T{j}" for j in range(design.bins)] + ["REF", "CK"]
+             + [f"CODE{bit}" for bit in range(CODE_BITS)])
 
     # leaf cells and their pin access
     leaves = {}
@@ -221,76 +235,130 @@ def tdc_encoder(wn=None, wp=None, length=None):
         drawing = getattr(module, name)()
         leaves[name] = (drawing, pin_access(drawing))
 
-    # the row
-    x = 0.0
-    pins = {}
-    for _, name, nets in placement(block.instances):
-        drawing, access = leaves[name]
-        child = cell.adopt(drawing)
-        cell.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), 0)))
-        for pin, net in nets.items():
-            if pin in SUPPLIES:
+    # rows of about equal length, in placement order
+    order = placement(block.instances)
+    total = sum(leaves[name][0].width for _, name, _ in order)
+    members, done = [[]], 0.0
+    for instance in order:
+        width = leaves[instance[1]][0].width
+        if len(members) < ROWS and done + width / 2 > len(members) * total / ROWS:
+            members.append([])
+        members[-1].append(instance)
+        done += width
+
+    # pins of each row, x from the row's left end and y from its VSS rail
+    rows = []
+    for row in members:
+        x, pins = 0.0, {}
+        for _, name, nets in row:
+            for pin, net in nets.items():
+                if pin not in SUPPLIES:
+                    ax, ay, wide_x = leaves[name][1][pin]
+                    pins.setdefault(net, []).append((round(x + ax, 3), ay, wide_x))
+            x = round(x + leaves[name][0].width, 3)
+        if "VSS" in pins:
+            pins["VSS"].append((-TIE_OFFSET, 0.0, True))
+        columns = sorted(p[0] for net in pins if net != "VDD" for p in pins[net])
+        for left, right in zip(columns, columns[1:]):
+            if right - left < PITCH - 1e-9:
+                raise RuntimeError(f"tdc_encoder: met2 verticals at {left} and {right} um crowd")
+        rows.append({"cells": row, "pins": pins, "width": x})
+    width = max(row["width"] for row in rows)
+
+    # a met4 column for each port and each net that spans rows, nearest the mean of its pins
+    spread = {}
+    for index, row in enumerate(rows):
+        for net in row["pins"]:
+            if net not in SUPPLIES:
+                spread.setdefault(net, set()).add(index)
+    wanted = {}
+    for net, indices in spread.items():
+        if net in ports or len(indices) > 1:
+            xs = [p[0] for index in indices for p in rows[index]["pins"][net]]
+            wanted[net] = sum(xs) / len(xs)
+    slots = int((width - COLUMN_PITCH) // COLUMN_PITCH)
+    taken, column = set(), {}
+    for net in sorted(wanted, key=lambda net: wanted[net]):
+        best = min((k for k in range(slots + 1) if k not in taken),
+                   key=lambda k: abs(COLUMN_PITCH / 2 + k * COLUMN_PITCH - wanted[net]))
+        taken.add(best)
+        column[net] = round(COLUMN_PITCH / 2 + best * COLUMN_PITCH, 3)
+
+    # met3 tracks of each row: its nets with two pins or a column there
+    for row in rows:
+        spans = []
+        for net, places in row["pins"].items():
+            if net == "VDD" or (len(places) < 2 and net not in column):
                 continue
-            ax, ay, wide_x = access[pin]
-            pins.setdefault(net, []).append((round(x + ax, 3), ay, wide_x))
-        x = round(x + drawing.width, 3)
-    width = x
+            xs = [p[0] for p in places] + ([column[net]] if net in column else [])
+            left, right = min(xs) - TRACK_END, max(xs) + TRACK_END
+            spans.append((net, left, max(right, left + TRACK_MIN)))
+        row["spans"] = spans
+        row["tracks"], row["count"] = left_edge(spans)
 
-    # pins tied to VDD take a via1 onto the rail they rise through
-    for px, py, wide_x in pins.pop("VDD", []):
-        cell.via1(px, py, wide_x)
-        cell.box(MET2, px - M2_HALF, py, px + M2_HALF, ROW_HEIGHT)
-        cell.via1(px, ROW_HEIGHT, True)
+    # Rows top to bottom in placement order, each with its channel above it, so that the first
+    # stage, which reads the latches, has the shortest rise to the ports.
+    base = 0.0
+    for row in reversed(rows):
+        row["base"] = base
+        base = round(base + CHANNEL_BOTTOM + (row["count"] - 1) * TRACK_PITCH + TRACK / 2 + ROW_GAP, 3)
+    top = round(base - ROW_GAP + PORT_RISE, 3)
 
-    # pins tied to VSS reach the rail through a track and a tie past the row's end
-    if "VSS" in pins:
-        tie = width + TIE_OFFSET
-        cell.box(MET1, width - RAIL, -RAIL / 2, tie + RAIL / 2, RAIL / 2)
-        cell.via1(tie, 0.0, True)
-        pins["VSS"].append((tie, 0.0, True))
+    heights = {}
+    for row in rows:
+        b = row["base"]
+        x = 0.0
+        for _, name, _ in row["cells"]:
+            drawing = leaves[name][0]
+            child = cell.adopt(drawing)
+            cell.cell.insert(db.CellInstArray(child.cell_index(), db.Trans(um(x), um(b))))
+            x = round(x + drawing.width, 3)
 
-    # one met3 track for each net with two pins or more
-    columns = sorted(p[0] for net in pins for p in pins[net])
-    for left, right in zip(columns, columns[1:]):
-        if right - left < PITCH - 1e-9:
-            raise RuntimeError(f"tdc_encoder: met2 verticals at {left} and {right} um crowd")
-    spans = []
-    for net, places in pins.items():
-        if len(places) < 2:
-            continue
-        xs = [p[0] for p in places]
-        left, right = min(xs) - TRACK / 2, max(xs) + TRACK / 2
-        if right - left < TRACK_MIN:
-            right = left + TRACK_MIN
-        spans.append((net, left, right))
-    tracks, count = left_edge(spans)
-    heights = {net: CHANNEL_BOTTOM + tracks[net] * TRACK_PITCH for net in tracks}
-    for net, left, right in spans:
-        y = heights[net]
-        cell.box(MET3, left, y - TRACK / 2, right, y + TRACK / 2)
-        for px, py, wide_x in pins[net]:
-            if py > 0.0:
-                cell.via1(px, py, wide_x)
-            cell.box(MET2, px - M2_HALF, py, px + M2_HALF, y)
-            cell.via2(px, y)
+        # pins tied to VDD take a via1 onto the rail they rise through
+        for px, py, wide_x in row["pins"].get("VDD", []):
+            cell.via1(px, b + py, wide_x)
+            cell.box(MET2, px - M2_HALF, b + py, px + M2_HALF, b + ROW_HEIGHT)
+            cell.via1(px, b + ROW_HEIGHT, True)
 
-    # Ports on met2 above the channel, each on the vertical of its first pin. A port with one pin
-    # has no track, so its vertical starts at the pin.
-    top = CHANNEL_BOTTOM + (count - 1) * TRACK_PITCH + TRACK / 2 + PORT_RISE
-    names = ([f"T{j}" for j in range(design.bins)] + ["REF", "CK"]
-             + [f"CODE{bit}" for bit in range(CODE_BITS)])
-    for name in names:
-        if name not in pins:
+        # tracks, and each pin's vertical up to its track
+        for net, left, right in row["spans"]:
+            y = round(b + CHANNEL_BOTTOM + row["tracks"][net] * TRACK_PITCH, 3)
+            heights.setdefault(net, []).append(y)
+            cell.box(MET3, left, y - TRACK / 2, right, y + TRACK / 2)
+            for px, py, wide_x in row["pins"][net]:
+                cell.via1(px, b + py, wide_x)
+                cell.box(MET2, px - M2_HALF, b + py, px + M2_HALF, y)
+                cell.via2(px, y)
+            if net in column:
+                cell.via3(column[net], y)
+
+    # columns between a net's tracks, and for a port on up to the top edge, where it is labelled
+    for net, x in column.items():
+        low, high = min(heights[net]), max(heights[net])
+        if net in ports:
+            high = top
+            cell.port(net, x, top - COLUMN / 2, metal=4)
+        cell.box(MET4, x - COLUMN / 2, low - COLUMN / 2, x + COLUMN / 2, high)
+    for name in ports:
+        if name not in column:
             raise RuntimeError(f"tdc_encoder: port {name} reaches no pin")
-        px, py, wide_x = pins[name][0]
-        if name in heights:
-            py = heights[name]
-        else:
-            cell.via1(px, py, wide_x)
-        cell.box(MET2, px - M2_HALF, py, px + M2_HALF, top)
-        cell.port(name, px, top - M2_HALF, metal=2)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
+
+    # Rails: each row's VSS runs left to a strap that joins them all, and each row's VDD right
+    # to another. The VSS ties of the rows' tracks stand on the left runs.
+    strap_left = -TIE_OFFSET - STRAP_OFFSET
+    strap_right = width + STRAP_OFFSET
+    first, last = rows[-1]["base"], rows[0]["base"]
+    for row in rows:
+        b = row["base"]
+        cell.box(MET1, strap_left, b - RAIL / 2, RAIL, b + RAIL / 2)
+        cell.box(MET1, row["width"] - RAIL, b + ROW_HEIGHT - RAIL / 2, strap_right,
+                 b + ROW_HEIGHT + RAIL / 2)
+    cell.box(MET1, strap_left - STRAP, first - RAIL / 2, strap_left, last + RAIL / 2)
+    cell.box(MET1, strap_right, first + ROW_HEIGHT - RAIL / 2, strap_right + STRAP,
+             last + ROW_HEIGHT + RAIL / 2)
+    cell.port("VSS", rows[-1]["width"] / 2, 0.0)
+    cell.port("VDD", rows[-1]["width"] / 2, ROW_HEIGHT)
     cell.width = width
-    cell.tracks = count
+    cell.tracks = [row["count"] for row in rows]
+    cell.columns = len(column)
     return cell

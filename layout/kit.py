@@ -21,6 +21,10 @@ MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+MET4_LABEL = (71, 5)
+MET4_PIN = (71, 16)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
@@ -37,6 +41,8 @@ DIFF_SPACE = 0.27
 POLY_WIDTH = 0.15
 M3_WIDTH = 0.3
 M3_SPACE = 0.3
+M4_WIDTH = 0.3
+M4_SPACE = 0.3
 CONTACT = 0.17
 VIA = 0.15
 VIA2_SIZE = 0.2
@@ -48,6 +54,11 @@ VIA1_WIDE = 0.085
 VIA2_M2_NARROW = 0.04
 VIA2_M2_WIDE = 0.085
 VIA2_M3 = 0.065
+# via3: met3 encloses it by 0.06 um, and 0.09 um on two opposite sides, met4 by 0.065 um
+VIA3_SIZE = 0.2
+VIA3_M3_NARROW = 0.06
+VIA3_M3_WIDE = 0.09
+VIA3_M4 = 0.065
 
 # poly on field keeps this far from diffusion (0.075 um rule)
 POLY_FIELD = 0.08
@@ -120,8 +131,17 @@ class Drawing:
                  y + h + VIA2_M2_WIDE)
         self.box(MET3, x - h - VIA2_M3, y - h - VIA2_M3, x + h + VIA2_M3, y + h + VIA2_M3)
 
+    def via3(self, x, y):
+        """met3 to met4, the met3 pad long along x."""
+        h = VIA3_SIZE / 2
+        self.box(VIA3, x - h, y - h, x + h, y + h)
+        self.box(MET3, x - h - VIA3_M3_WIDE, y - h - VIA3_M3_NARROW, x + h + VIA3_M3_WIDE,
+                 y + h + VIA3_M3_NARROW)
+        self.box(MET4, x - h - VIA3_M4, y - h - VIA3_M4, x + h + VIA3_M4, y + h + VIA3_M4)
+
     def port(self, name, x, y, metal=1):
-        label, pin = (MET1_LABEL, MET1_PIN) if metal == 1 else (MET2_LABEL, MET2_PIN)
+        label, pin = {1: (MET1_LABEL, MET1_PIN), 2: (MET2_LABEL, MET2_PIN),
+                      4: (MET4_LABEL, MET4_PIN)}[metal]
         self.box(pin, x - 0.05, y - 0.05, x + 0.05, y + 0.05)
         self.cell.shapes(self.layer(label)).insert(db.Text(name, db.Trans(um(x), um(y))))
 
