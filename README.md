@@ -125,6 +125,8 @@ sizes, and sign-off checks that they equal the ones just built.
 | `layout/flop.py` | the dff |
 | `layout/launch.py` | the launch path |
 | `layout/sample.py` | the sample path |
+| `layout/gates.py` | the encoder's gates and its select driver |
+| `layout/encoder.py` | the encoder block, placed and wired from the instances `cells/tdc_encoder.py` types out |
 | `layout/assemble.py` | command line: one cell's layout, or its device list |
 
 The layout scripts take their device tables from `cells/schematics.py`, so the Makefile runs
@@ -132,5 +134,8 @@ The layout scripts take their device tables from `cells/schematics.py`, so the M
 `DEVICE_DIR` naming the folder of generated devices:
 
     PYTHONPATH=cells DEVICE_DIR=build/devices python layout/assemble.py dff --gds build/gds/dff.gds
+
+The encoder's layout also reads the package's encoder model, so it needs `src/` on `PYTHONPATH`
+as well (`PYTHONPATH=cells:src`).
 
 Design notes and reviews are in `doc/`.

@@ -74,31 +74,35 @@ Bin 0 reads one and the search does not end at bin 53, so the code is 25 - 5 = 2
 ### The layout
 
 `layout/encoder.py` draws `tdc_encoder` from the instance list that `cells/tdc_encoder.py` types
-out, so that the drawing and the schematic come from one source. The 178 cells abut in one row in
-the generator's order, except that each register stands next to the gate that drives its D, or
-for a port, next to the first gate that reads it. Every net with two pins or more has a met3
-track in a channel above the row, and each of its pins rises to that track on a met2 vertical of
-its own, from a via1 on the pin's met1 to a via2 on the track. No leaf cell draws met2 or met3.
-The script puts each via1 where its pad keeps the met1 rules inside the leaf cell, where the
-cell's verticals stay 0.35 um apart (a via2's pad, one space and half a wire), and where they keep
-half a space inside the cell's edges, so that any two cells abut. Tracks whose spans are one met3
-space apart share a height. A pin tied to VDD rises to the VDD rail and takes a via1 there, and
-the pins tied to VSS share a track that drops to the VSS rail past the row's right end. Each port
-continues on met2 from its first pin's vertical to 1 um above the top track, where it is labelled,
-so that the ports can be reached from above the block.
+out, so that the drawing and the schematic come from one source. The 178 cells abut in three rows
+of about 283 um in the generator's order, except that each register stands next to the gate that
+drives its D, or for a port, next to the first gate that reads it. The first row is the top one,
+so that the first stage, which reads the latches, lies nearest the ports. Each row has a channel
+above it. A net with two pins or more in a row has a met3 track in that row's channel, and each of
+its pins rises to the track on a met2 vertical of its own, from a via1 on the pin's met1 to a via2
+on the track. No leaf cell draws met2 or met3. The script puts each via1 where its pad keeps the
+met1 rules inside the leaf cell, where the cell's verticals stay 0.35 um apart (a via2's pad, one
+space and half a wire), and where they keep half a space inside the cell's edges, so that any two
+cells abut. Tracks whose spans are one met3 space apart share a height. A net that spans rows, and
+every port, has a met4 column at its own x, which joins its tracks in every row it reaches, and
+for a port runs on to the top edge, where the port is labelled on met4. A pin tied to VDD rises to
+its row's VDD rail and takes a via1 there, and the pins tied to VSS in a row share a track that
+drops to the row's VSS rail left of the row. The VSS rails run left to a met1 strap that joins
+them, and the VDD rails run right to another.
 
 | figure | value |
 |---|---|
-| size | 843.56 x 24.42 um, of which the row is 842.72 um long |
-| met3 tracks | 25, at a pitch of 0.63 um |
-| area (signoff) | 20,596 um2 |
-| wiring (signoff) | 3,389 fF |
+| size | 286.96 x 61.25 um |
+| rows | 3, the longest 283.36 um |
+| met3 tracks | 16, 19 and 22 from the top row down, at a pitch of 0.63 um |
+| met4 columns | 90, at a pitch of 0.63 um |
+| area (signoff) | 17,575 um2 |
+| wiring (signoff) | 3,019 fF |
 | devices | 1,861 |
 
 After `make views`, `signoff run signoff/droop_monitor.toml` passed drc, lvs and pex on the block
 along with the other 34 cells and ended SIGNOFF OPEN with only specification rows of the pending
-list open. The one row makes a long, thin block, and it is to be folded once the sensor's floor
-plan fixes the block's outline.
+list open.
 
 ### Load on the latches
 
@@ -112,13 +116,15 @@ port's rise to the top edge:
 
 | T input | drives | gates | wiring | load |
 |---|---|---|---|---|
-| 51 inputs, all but T0, T26 and T53 | one mux input | 2.97 fF | 3.06 to 3.75 fF | 6.03 (T42) to 6.72 fF (T40) |
-| T26 | the first level's compare | 5.95 fF | 4.34 fF | 10.29 fF |
-| T0 | one mux input and a register's D | 2.97 fF | 7.39 fF | 10.37 fF |
-| T53 | one mux input and a register's D | 2.97 fF | 7.51 fF | 10.49 fF |
+| 51 inputs, all but T0, T26 and T53 | one mux input | 2.97 fF | 2.80 to 7.46 fF | 5.77 (T2) to 10.44 fF (T9) |
+| T0 | one mux input and a register's D | 2.97 fF | 6.47 fF | 9.45 fF |
+| T26 | the first level's compare | 5.95 fF | 4.88 fF | 10.83 fF |
+| T53 | one mux input and a register's D | 2.97 fF | 8.07 fF | 11.04 fF |
 
-So the load runs from 6.03 fF on T42 to 10.49 fF on T53. The registers on T0 and T53 also load
-those two with the drains of the dff's input gate, which the table leaves out.
+So the load runs from 5.77 fF on T2 to 11.04 fF on T53. The 30 inputs read in the top row carry
+5.77 to 7.28 fF as mux inputs, and the 24 read in the middle row 7.83 to 10.44 fF, because their
+columns climb past the top row and its channel. No input is read in the bottom row. The registers on T0 and T53 also load those two with the drains of the dff's input gate,
+which the table leaves out.
 
 `benches/encoder_stage1.py` times the first stage on the schematic netlist (run by hand, no
 wiring). It moves every latch at once from an edge at bin 10 to one at bin 43, which flips both
