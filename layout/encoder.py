@@ -88,7 +88,7 @@ def pin_options(drawing):
                 if abs(py - y) <= REACH:
                     points.append((abs(px - x) + abs(py - y), px, py))
         points.sort()
-        found, columns = [], set()
+        found, seen = [], set()
         for _, px, py in points:
             h = VIA / 2
             if not (box(px - h, py - h, px + h, py + h) - own).is_empty():
@@ -96,13 +96,13 @@ def pin_options(drawing):
             for wide_x in (False, True):
                 hx, hy = pad_half(wide_x)
                 pad = box(px - hx, py - hy, px + hx, py + hy)
-                if (px, wide_x) in columns or not (others & pad.sized(space - 1)).is_empty():
+                if (px, wide_x) in seen or not (others & pad.sized(space - 1)).is_empty():
                     continue
                 joined = (own + pad).merged()
                 if not joined.notch_check(space).is_empty() or not joined.width_check(space).is_empty():
                     continue
                 found.append((px, py, wide_x))
-                columns.add((px, wide_x))
+                seen.add((px, wide_x))
             if len(found) >= CANDIDATES:
                 break
         if not found:
@@ -135,7 +135,6 @@ def pin_access(drawing):
     for layer in (MET2, MET3):
         if not drawing.cell.bbox_per_layer(drawing.layer(layer)).empty():
             raise RuntimeError(f"{drawing.cell.name}: uses met2 or met3, where the verticals run")
-    top = ROW_HEIGHT + 1.0
     options = pin_options(drawing)
     margin = {name: [a for a in found
                      if a[0] - max(pad_half(a[2])[0], VIA2_M2_HALF) >= EDGE - 1e-9
@@ -147,7 +146,7 @@ def pin_access(drawing):
         if len(chosen) == len(names):
             return chosen
         for option in margin[names[len(chosen)]]:
-            if all(apart(option, other, top) for other in chosen):
+            if all(apart(option, other, CHANNEL_BOTTOM) for other in chosen):
                 result = search(chosen + [option])
                 if result:
                     return result
@@ -191,7 +190,7 @@ def placement(instances):
     port, next to the first gate that reads it, so that no latch's Q runs the row's length."""
     gates_first = [instance for instance in instances if instance[1] != "dff"]
     registers = [instance for instance in instances if instance[1] == "dff"]
-    drivers = {nets["Y"]: instance[0] for instance in gates_first for nets in [instance[2]]}
+    drivers = {nets["Y"]: name for name, _, nets in gates_first}
     readers = {}
     for name, _, nets in gates_first:
         for pin, net in nets.items():
