@@ -123,8 +123,13 @@ port's rise to the top edge:
 
 So the load runs from 5.77 fF on T2 to 11.04 fF on T53. The 30 inputs read in the top row carry
 5.77 to 7.28 fF as mux inputs, and the 24 read in the middle row 7.83 to 10.44 fF, because their
-columns climb past the top row and its channel. No input is read in the bottom row. The registers on T0 and T53 also load those two with the drains of the dff's input gate,
-which the table leaves out.
+columns climb past the top row and its channel. No input is read in the bottom row. The
+registers on T0 and T53 also load those two with the drains of the dff's input gate, which the
+table leaves out.
+
+REF is the reference latch's Q and reaches nine pins in the top two rows, so it carries far more,
+29.7 fF of gates and 75.1 fF of wiring by the same count. CK carries 84.1 fF of gates and
+249.3 fF of wiring, for the clock tree that will drive it.
 
 `benches/encoder_stage1.py` times the first stage on the schematic netlist (run by hand, no
 wiring). It moves every latch at once from an edge at bin 10 to one at bin 43, which flips both
