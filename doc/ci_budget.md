@@ -1,11 +1,10 @@
 # CI budget
 
 CI must end within 60 minutes, and the plan's target for the whole sign-off run is 45 minutes
-(the plan, section CI time). Today CI builds and signs off 28 cells, runs two benches,
-`cell_current` 27 times and `launch` 36 times, and characterises every element again for
-`make models-check`. This
-document is renewed by every issue that adds a bench or a block, with the seconds measured on
-the extracted netlists.
+(the plan, section CI time). Today CI builds and signs off 35 cells, among them the encoder
+block, runs two benches, `cell_current` 27 times and `launch` 36 times, and characterises every
+element again for `make models-check`. This document is renewed by every issue that adds a bench
+or a block, with the seconds measured on the extracted netlists.
 
 ## Characterisation
 
@@ -34,6 +33,11 @@ The goal of 3 minutes on 8 cores is met. On the 2 cores that the workplace's mac
 the rerun would add about 10 minutes to CI, and with the `cell_current` runs (about 8 minutes
 there) and the `launch` runs (about a minute there) CI would take about 22 minutes by these
 figures.
+
+The whole of `.ci/run` on commit f120a1f, the first with the encoder block drawn, in a fresh
+clone with a copy of the shared folder beside it and CI=true set, took 463.9 s
+(`/usr/bin/time -f %e bash .ci/run`). Sign-off's drc, lvs and pex of the 35 cells took 10, 8 and
+8 s, the spec check 134 s, and the characterisation 211 s by its own progress lines.
 
 ## The cell_current bench
 
