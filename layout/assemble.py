@@ -25,6 +25,8 @@ CELLS = {
     "nor2": "gates",
     "xor2": "gates",
     "mux2": "gates",
+    "sel_buf": "gates",
+    "tdc_encoder": "encoder",
 }
 VARIANTS = variants()
 

@@ -34,8 +34,8 @@ everything of the specification that is not built or not met yet.
 | `clk_spine` | CLK's input buffer, `tdc_pulse` and one `tdc_clock` driving eight bins |
 | `dl_*_l35`, `_l50`, `_l70`; `tdc_bin*_l35`, `_l50`, `_l70`; `tdc_bin_w64_l35`, `tdc_bin_w100_l35` | the line elements and bins at fixed W and each L the size step may choose, and the bin at Wn/Wp 0.64/1.28 and 1.0/2.0 um, for characterisation |
 | `inv`, `nand2`, `nor2`, `xor2`, `mux2` | the encoder's lvt gates, the mux with its own select buffer, drawn in the common row |
-| `sel_buf` | the encoder's driver for eight mux selects; a schematic only so far |
-| `tdc_encoder` | the centred binary search over the sampled bins, typed out by `cells/tdc_encoder.py` for the committed sizing; a schematic only so far (doc/sensor.md) |
+| `sel_buf` | the encoder's driver for eight mux selects, drawn in the common row |
+| `tdc_encoder` | the centred binary search over the sampled bins, typed out by `cells/tdc_encoder.py` for the committed sizing and drawn from the same instances by `layout/encoder.py` (doc/sensor.md) |
 
 Sizes and the reasons for them are in `doc/cells.md`.
 
@@ -125,6 +125,8 @@ sizes, and sign-off checks that they equal the ones just built.
 | `layout/flop.py` | the dff |
 | `layout/launch.py` | the launch path |
 | `layout/sample.py` | the sample path |
+| `layout/gates.py` | the encoder's gates and its select driver |
+| `layout/encoder.py` | the encoder block, placed and wired from the instances `cells/tdc_encoder.py` types out |
 | `layout/assemble.py` | command line: one cell's layout, or its device list |
 
 The layout scripts take their device tables from `cells/schematics.py`, so the Makefile runs
@@ -132,5 +134,8 @@ The layout scripts take their device tables from `cells/schematics.py`, so the M
 `DEVICE_DIR` naming the folder of generated devices:
 
     PYTHONPATH=cells DEVICE_DIR=build/devices python layout/assemble.py dff --gds build/gds/dff.gds
+
+The encoder's layout also reads the package's encoder model, so it needs `src/` on `PYTHONPATH`
+as well (`PYTHONPATH=cells:src`).
 
 Design notes and reviews are in `doc/`.
