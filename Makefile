@@ -22,8 +22,6 @@ VARIANTS := $(foreach length,l35 l50 l70,$(foreach cell,dl_buffer dl_latch dl_tg
     tdc_bin_w64_l35 tdc_bin_w100_l35
 CELLS := dl_buffer dl_latch dl_tgate tdc_latch tdc_bin tdc_bin_buffer tdc_pulse tdc_clock dff \
     launch_path clk_spine inv nand2 nor2 xor2 mux2 sel_buf tdc_encoder $(VARIANTS)
-# cells typed out as schematics only, whose layouts are not drawn yet
-SCHEMATIC_CELLS :=
 SIZES := --wn $(ELEMENT_WN) --wp $(ELEMENT_WP) --l $(ELEMENT_L)
 BIN_SIZES := --wn $(BIN_WN) --wp $(BIN_WP) --l $(BIN_L)
 cell_sizes = $(if $(filter tdc_bin tdc_bin_buffer,$(1)),$(BIN_SIZES),$(SIZES))
@@ -69,7 +67,7 @@ sizing:
 # our own device rules on every netlist built: element devices lvt at L 0.35 um or more, W 0.42 um
 # or more, no m= on our subcircuits
 rules: netlists
-	$(PYTHON) cells/device_rules.py $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
+	$(PYTHON) cells/device_rules.py $(CELLS:%=build/netlist/%.spice)
 
 # the size stamp changes only when the element size does, so views rebuild on a new size
 build/sizes: FORCE
@@ -83,7 +81,7 @@ build/sch/stamp: cells/schematics.py cells/tdc_encoder.py sizing/droop_sensor.js
 	$(PYTHON) cells/tdc_encoder.py --sizing sizing/droop_sensor.json --out build/sch
 	@touch $@
 
-netlists: $(CELLS:%=build/netlist/%.spice) $(SCHEMATIC_CELLS:%=build/netlist/%.spice)
+netlists: $(CELLS:%=build/netlist/%.spice)
 
 build/netlist/%.spice: build/sch/stamp
 	@mkdir -p build/netlist $(HOME)/.xschem
