@@ -127,6 +127,14 @@ columns climb past the top row and its channel. No input is read in the bottom r
 registers on T0 and T53 also load those two with the drains of the dff's input gate, which the
 table leaves out.
 
+With that load the bins miss their current row. `benches/cell_current.sp` with each Q at 6 fF and
+at 11 fF in place of 2 fF, run once each with `signoff sim signoff/droop_monitor.toml cell_current
+--corner ff --at temp=125 --at vdd=1.2` on a working copy of the deck (commit 08d0e4c),
+gives 3.71 and 4.09 uA a bin, against 3.40 uA with 2 fF and the row's 3.5 uA. So the bench keeps
+2 fF for now, and the row is not judged against the true load until the load comes down: the
+ports sit in placement order rather than bin order, so each T climbs to the top edge, and the
+plan's search trees laid out along the chain would put each mux input next to its latch.
+
 REF is the reference latch's Q and reaches nine pins in the top two rows, so it carries far more,
 29.7 fF of gates and 75.1 fF of wiring by the same count. CK carries 84.1 fF of gates and
 249.3 fF of wiring, for the clock tree that will drive it.
