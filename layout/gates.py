@@ -91,16 +91,10 @@ def finish(cell, nfets, pfets, ports):
     return cell
 
 
-# cells
-
-def inv_devices(wn=None, wp=None, length=None):
-    return gate_devices()
-
-
-def inv(wn=None, wp=None, length=None):
-    cell = Row("inv", inv_devices())
-
-    # the pfet's drain strip stands over the nfet's, so that Y rises straight
+def first_inverter(cell):
+    """The gate-size inverter at the cell's left edge, the pfet's drain strip over the nfet's so
+    that the output rises straight on met1. Returns the devices, the gate strap's x, the
+    output's x and where the input pin can sit."""
     n_model, p_model = cell.generated(*N_DEVICE), cell.generated(*P_DEVICE)
     shift = on_grid(n_model.right.cx - p_model.right.cx)
     n_left = P_EDGE - min(0.0, shift)
@@ -110,9 +104,22 @@ def inv(wn=None, wp=None, length=None):
     cell.to_rail(pfet.left, ROW_HEIGHT)
     gate_x = strap(cell, nfet, pfet)
 
-    y_x = flush_right(nfet.right)
-    m1_path(cell, (y_x, nfet.right.cy), (y_x, pfet.right.cy))
-    a_x = on_grid(min(gate_x, y_x - M1_HALF - M1_SPACE - PAD_HALF))
+    out_x = flush_right(nfet.right)
+    m1_path(cell, (out_x, nfet.right.cy), (out_x, pfet.right.cy))
+    a_x = on_grid(min(gate_x, out_x - M1_HALF - M1_SPACE - PAD_HALF))
+    return nfet, pfet, gate_x, out_x, a_x
+
+
+# cells
+
+def inv_devices(wn=None, wp=None, length=None):
+    return gate_devices()
+
+
+def inv(wn=None, wp=None, length=None):
+    cell = Row("inv", inv_devices())
+
+    nfet, pfet, gate_x, y_x, a_x = first_inverter(cell)
     pin(cell, "A", a_x, IN_HIGH)
     return finish(cell, [nfet], [pfet], {"Y": (y_x, JOG)})
 
@@ -298,18 +305,7 @@ def sel_buf(wn=None, wp=None, length=None):
     devices = sel_buf_devices()
     cell = Row("sel_buf", devices)
 
-    # first inverter, drawn as inv is
-    n_model, p_model = cell.generated(*N_DEVICE), cell.generated(*P_DEVICE)
-    shift = on_grid(n_model.right.cx - p_model.right.cx)
-    n_left = P_EDGE - min(0.0, shift)
-    nfet = chain(cell, "n", 1, n_left)[0]
-    pfet = chain(cell, "p", 1, n_left + shift)[0]
-    cell.to_rail(nfet.left, 0.0)
-    cell.to_rail(pfet.left, ROW_HEIGHT)
-    gate_x = strap(cell, nfet, pfet)
-    mid_x = flush_right(nfet.right)
-    m1_path(cell, (mid_x, nfet.right.cy), (mid_x, pfet.right.cy))
-    a_x = on_grid(min(gate_x, mid_x - M1_HALF - M1_SPACE - PAD_HALF))
+    nfet, pfet, gate_x, mid_x, a_x = first_inverter(cell)
 
     # Output inverter as two halves, sources outside and Y in the middle. The nfets stand one
     # mcon space apart on a diffusion fill, and the pfets share Y's strip, centred over the fill.
