@@ -1,8 +1,10 @@
-"""Times the encoder's first stage on its schematic netlist: the latches' Q move from an edge at
-bin 10 to one at bin 43 at once, which flips both found bits and every window position, and the
-deck reports when each of the stage's register inputs last crosses half the supply.
+"""Times the encoder's first stage on its schematic or extracted netlist: the latches' Q move
+from an edge at bin 10 to one at bin 43 at once, which flips both found bits and every window
+position, and the deck reports when each of the stage's register inputs last crosses half the
+supply. The latches' Q are ideal sources with 50 ps edges.
 
-Run by hand after make netlists:  PYTHONPATH=cells python3 benches/encoder_stage1.py --corner ss --temp -40 --vdd 1.0
+Run by hand after make netlists (and signoff extract for --extracted):
+    PYTHONPATH=cells python3 benches/encoder_stage1.py --corner ss --temp -40 --vdd 1.0
 """
 
 import argparse
@@ -25,7 +27,7 @@ def latches(bins, edge, ref):
     return [(1 if j < edge else 0) ^ ref ^ (j % 2) for j in range(bins)]
 
 
-def deck(corner, temperature, vdd, pdk_root):
+def deck(corner, temperature, vdd, pdk_root, extracted=False):
     design = sizing_encoder(os.path.join(ROOT, "sizing", "droop_sensor.json"))
     block = design.build()
     registers = [pins["D"] for _, cell, pins in block.instances if cell == "dff"][:FIRST_REGISTERS]
@@ -33,7 +35,10 @@ def deck(corner, temperature, vdd, pdk_root):
     before, after = latches(design.bins, 10, 1), latches(design.bins, 43, 1)
     lines = [f"* encoder first stage at {corner}, {temperature} C, {vdd} V",
              corners.header(process, res, cap, pdk_root), f".temp {temperature}"]
-    lines += [f".include {os.path.join(ROOT, 'build', 'netlist', cell + '.spice')}" for cell in CELLS]
+    if extracted:
+        lines.append(f".include {os.path.join(ROOT, 'build', 'extracted', 'tdc_encoder.spice')}")
+    else:
+        lines += [f".include {os.path.join(ROOT, 'build', 'netlist', cell + '.spice')}" for cell in CELLS]
     lines += [f"vdd vdd 0 {vdd}", "vss vss 0 0", f"vref ref 0 {vdd}", "vck ck 0 0"]
     for j, (a, b) in enumerate(zip(before, after)):
         if a == b:
@@ -56,8 +61,10 @@ def main():
     parser.add_argument("--temp", type=int, default=-40)
     parser.add_argument("--vdd", type=float, default=1.0)
     parser.add_argument("--run", default=os.path.join(ROOT, "build", "encoder_stage1"))
+    parser.add_argument("--extracted", action="store_true",
+                        help="the block as signoff extract leaves it in build/extracted, wiring included")
     args = parser.parse_args()
-    text, expected = deck(args.corner, args.temp, args.vdd, os.environ["PDK_ROOT"])
+    text, expected = deck(args.corner, args.temp, args.vdd, os.environ["PDK_ROOT"], args.extracted)
     os.makedirs(args.run, exist_ok=True)
     with open(os.path.join(args.run, "stage1.sp"), "w") as handle:
         handle.write(text)

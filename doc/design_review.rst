@@ -411,8 +411,10 @@ name the runs that cover each finding now, all on extracted cells.
        before a 1.97 ns pulse closes, so the first stage has about 8 ns. The typed-out encoder's
        first stage settled 12.0 ns after the latches' Q there on its schematic with minimum
        gates driving 16 and 30 mux selects, and 3.80 ns with a select driver for each eight
-       (``benches/encoder_stage1.py``, doc/sensor.md). Waits for the later stages, the holds and
-       the timing table of the extracted block.
+       (``benches/encoder_stage1.py``, doc/sensor.md). On the drawn block, wiring included, it
+       settles 11.53 ns after the latches' Q, so the finding stands: the block's floorplan must
+       shorten the select and column wiring. Waits for that, the later stages, the holds and the
+       timing table.
    * - C2
      - The budget left out activity that transparent latches bring, and its lines did not add
        up.

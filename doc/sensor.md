@@ -139,26 +139,31 @@ REF is the reference latch's Q and reaches nine pins in the top two rows, so it 
 29.7 fF of gates and 75.1 fF of wiring by the same count. CK carries 84.1 fF of gates and
 249.3 fF of wiring, for the clock tree that will drive it.
 
-`benches/encoder_stage1.py` times the first stage on the schematic netlist (run by hand, no
-wiring). It moves every latch at once from an edge at bin 10 to one at bin 43, which flips both
+`benches/encoder_stage1.py` times the first stage (run by hand). It moves every latch at once,
+from ideal sources with 50 ps edges, from an edge at bin 10 to one at bin 43, which flips both
 found bits and all 15 window positions, and reports when the last register input settles after
-the latches' Q. The first two columns are its output on the committed block (50 ps step); the last
-is the first typed-out block, without select drivers, run at a 10 ps step:
+the latches' Q. The schematic columns are its output on the committed block without wiring (50 ps
+step) and on the first typed-out block, which had no select drivers (10 ps step). The extracted
+columns come from `--extracted` on the drawn block after `signoff extract signoff/droop_monitor.toml
+tdc_encoder`, run on the commit that added that option (its block is that of ef3ea63):
 
-| corner | first bit (bin 26's compare) | last register input | without select drivers |
-|---|---|---|---|
-| ss, -40 C, 1.0 V | 0.52 ns | 3.80 ns | 12.02 ns |
-| ss, 125 C, 1.0 V | 0.45 ns | 3.59 ns | 10.22 ns |
-| tt, 27 C, 1.2 V | 0.31 ns | 1.84 ns | 5.61 ns |
-| ff, -40 C, 1.5 V | 0.20 ns | 0.98 ns | 2.79 ns |
+| corner | first bit, schematic | last register input, schematic | without select drivers, schematic | first bit, extracted | last register input, extracted |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.0 V | 0.52 ns | 3.80 ns | 12.02 ns | 1.48 ns | 11.53 ns |
+| ss, 125 C, 1.0 V | 0.45 ns | 3.59 ns | 10.22 ns | 1.10 ns | 8.82 ns |
+| tt, 27 C, 1.2 V | 0.31 ns | 1.84 ns | 5.61 ns | 0.70 ns | 4.32 ns |
+| ff, -40 C, 1.5 V | 0.20 ns | 0.98 ns | 2.79 ns | 0.40 ns | 2.06 ns |
 
 At ss, -40 C, 1.0 V the stage has about 8 ns: the latches' Q settle 2.8 ns after CLK, and the
 register can be clocked as late as just before the next pulse opens, about 2 ns after the next CLK
-edge, less the dff's 0.39 ns set-up. The first typed-out block had the minimum-width `xor2` of
-each found bit drive its 16 and 30 mux selects itself and missed that by about 4 ns (last column),
-so the select drivers went in. The second and third stages, the hold of each register at ff,
--40 C, 1.5 V and the wiring are not timed yet; the table on the extracted block decides (finding
-C1).
+edge, less the dff's 0.39 ns set-up. The select drivers brought the schematic well inside that,
+but the drawn block misses it by about 3.5 ns, before the latches' own drive is counted. The
+wiring triples the delay: every net with pins in two rows, and every port, runs on a met4 column
+and a met3 track across a block 287 um long (3.0 pF of wiring in all), and the found bits' selects
+are spread along the rows. A block laid out along the chain, with each level's select
+wiring short, or one level in the first stage, is the next step, and the timing table of the
+stages after it waits for that (finding C1). The second and third stages and the holds at ff,
+-40 C, 1.5 V are not timed yet.
 
 ## Launch-phase calibration
 
