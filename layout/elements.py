@@ -37,8 +37,7 @@ def dl_buffer(wn, wp, length):
     cell.frame(width)
     cell.port("A", a_x, CHANNEL_MID)
     cell.port("Y", d2, CHANNEL_MID)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
+    cell.rail_ports()
     return cell
 
 
@@ -74,13 +73,7 @@ def track(cell, left_strip, right_strip):
 
 
 def finish(cell, right, ports):
-    width = snap_width(right + DIFF_GAP / 2)
-    cell.frame(width)
-    for name, (x, y) in ports.items():
-        cell.port(name, x, y)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
-    return cell
+    return cell.close(snap_width(right + DIFF_GAP / 2), ports)
 
 
 def dl_tgate_devices(wn, wp, length):

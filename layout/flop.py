@@ -235,6 +235,5 @@ def dff(wn=None, wp=None, length=None):
     cell.port("D", d_x, lane)
     cell.port("CLK", clk.cx, vss_level)
     cell.port("Q", q_x, lane)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
+    cell.rail_ports()
     return cell

@@ -82,13 +82,7 @@ def pin(cell, name, x, y):
 
 def finish(cell, nfets, pfets, ports):
     right = max(nfets[-1].diff.right + N_EDGE, pfets[-1].diff.right + P_EDGE)
-    width = snap_width(right)
-    cell.frame(width)
-    for name, (x, y) in ports.items():
-        cell.port(name, x, y)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
-    return cell
+    return cell.close(snap_width(right), ports)
 
 
 def first_inverter(cell):

@@ -209,8 +209,7 @@ def finish(cell, right):
     clock_tracks(cell, width)
     cell.port("P", width / 2, P_TRACK)
     cell.port("PB", width / 2, PB_TRACK)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
+    cell.rail_ports()
     return width
 
 

@@ -322,8 +322,7 @@ def launch_path(wn=None, wp=None, length=None):
     cell.frame(width)
     cell.port("LAUNCH", first.x, lane_b)
     cell.port("OUT", out_x, lane_a)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
+    cell.rail_ports()
     return cell
 
 

@@ -63,6 +63,19 @@ class Row(Drawing):
             raise ValueError(f"{kind}fet W {w} is wider than the row allows ({limit} um)")
         return self.place(self.generated(kind, w, l, side), x, N_BOTTOM if kind == "n" else P_BOTTOM)
 
+    def close(self, width, ports):
+        """Frame the cell and label its ports, a name to (x, y) each, and its rails."""
+        self.frame(width)
+        for name, (x, y) in ports.items():
+            self.port(name, x, y)
+        self.rail_ports()
+        return self
+
+    def rail_ports(self):
+        """VSS and VDD labelled on their rails, in the middle of the framed width."""
+        self.port("VSS", self.width / 2, 0.0)
+        self.port("VDD", self.width / 2, ROW_HEIGHT)
+
     def frame(self, width):
         """Rails, taps, well and implants across the whole width."""
         self.width = width

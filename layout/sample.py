@@ -79,7 +79,6 @@ def clk_spine(wn=None, wp=None, length=None):
     cell.port("OUT", *bins[-1]["OUT"])
     cell.port("P", *clock["P"])
     cell.port("PB", *clock["PB"])
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
     cell.width = width
+    cell.rail_ports()
     return cell

@@ -263,8 +263,7 @@ def tdc_pulse(wn=None, wp=None, length=None):
     cell.box(NWELL, 0.0, well_bottom(cell, columns), width, NWELL_BOTTOM)
     cell.port("CLK", first.gate, PULSE_CLK_Y)
     cell.port("PULSE_N", pulse_x, (output.n.diff.top + output.p.diff.bottom) / 2)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
+    cell.rail_ports()
     return cell
 
 
@@ -317,6 +316,5 @@ def tdc_clock(wn=None, wp=None, length=None):
     cell.port("PULSE_N", pulse_x, left.cy)
     cell.port("P", p_driver.n.left.cx, P_TRACK)
     cell.port("PB", pb_driver.p.right.cx, PB_TRACK)
-    cell.port("VSS", width / 2, 0.0)
-    cell.port("VDD", width / 2, ROW_HEIGHT)
+    cell.rail_ports()
     return cell
