@@ -187,9 +187,14 @@ def left_edge(spans):
 
 def placement(instances):
     """The generator's order, with each register moved next to what drives its D, or for a
-    port, next to the first gate that reads it, so that no latch's Q runs the row's length."""
-    gates_first = [instance for instance in instances if instance[1] != "dff"]
+    port, next to the first gate that reads it, so that no latch's Q runs the row's length. The
+    buffer on a register's Q goes with it."""
     registers = [instance for instance in instances if instance[1] == "dff"]
+    outputs = {nets["Q"] for _, _, nets in registers}
+    buffers = {nets["A"]: instance for instance in instances
+               for _, _, nets in [instance] if instance[1] == "sel_buf" and nets["A"] in outputs}
+    gates_first = [instance for instance in instances
+                   if instance[1] != "dff" and instance not in buffers.values()]
     drivers = {nets["Y"]: name for name, _, nets in gates_first}
     readers = {}
     for name, _, nets in gates_first:
@@ -200,6 +205,8 @@ def placement(instances):
     for name, _, nets in registers:
         anchors[name] = drivers.get(nets["D"]) or readers.get(nets["D"])
         drivers[nets["Q"]] = name
+        if nets["Q"] in buffers:
+            drivers[buffers[nets["Q"]][2]["Y"]] = name
     for name, _, nets in registers:
         if anchors[name] is None:
             anchors[name] = drivers.get(nets["D"])
@@ -213,9 +220,10 @@ def placement(instances):
             raise RuntimeError("tdc_encoder: a register has no placed driver or reader")
         for instance in ready:
             index = placed[anchors[instance[0]]] + 1
-            while index < len(order) and order[index][1] == "dff":
+            while index < len(order) and (order[index][1] == "dff" or order[index] in buffers.values()):
                 index += 1
-            order.insert(index, instance)
+            unit = [instance] + ([buffers[instance[2]["Q"]]] if instance[2]["Q"] in buffers else [])
+            order[index:index] = unit
             placed = {instance[0]: index for index, instance in enumerate(order)}
             waiting.remove(instance)
     return order
@@ -240,10 +248,18 @@ def tdc_encoder(wn=None, wp=None, length=None):
     members, done = [[]], 0.0
     for instance in order:
         width = leaves[instance[1]][0].width
-        if len(members) < ROWS and done + width / 2 > len(members) * total / ROWS:
+        # a cell stays in the row of the two cells before it when it reads them
+        recent = {net for _, _, nets in members[-1][-2:] for pin, net in nets.items() if pin in ("Y", "Q")}
+        reads = {net for pin, net in instance[2].items() if pin not in ("Y", "Q", *SUPPLIES)}
+        if len(members) < ROWS and done + width / 2 > len(members) * total / ROWS and not reads & recent:
             members.append([])
         members[-1].append(instance)
         done += width
+
+    # Every other row runs right to left, so that a net across a row's end stays short.
+    for index, row in enumerate(members):
+        if index % 2:
+            row.reverse()
 
     # pins of each row, x from the row's left end and y from its VSS rail
     rows = []
