@@ -91,7 +91,7 @@ after `make netlists` there; the faults step took 7 s with both faults
 (`signoff run signoff/droop_monitor.toml --only faults`, commit be0bee7). No simulator runs in
 either. `benches/encoder_stage1.py` is run by hand, not in CI.
 
-The encoder's own bench is not built yet, and its cost was measured first. The schematic block (178
+Before the encoder's own bench was built (below), its cost was estimated. The schematic block (178
 instances, about 1,800 devices, no wiring) takes 70 s of one core for the 40 ns of
 `benches/encoder_stage1.py` at ss, -40 C, 1.0 V with its 50 ps step (`/usr/bin/time -f %e ngspice -b
 stage1.sp`, commit be0bee7, the machine otherwise idle), so 1.75 s a simulated ns. The same deck at
@@ -101,7 +101,54 @@ three temperatures, three corners) and 9 more at 1.2 V for the current. That is 
 (18 runs of 330 s and 9 of about 90 s), 56 minutes on 2 cores, against the 60 minutes of the whole
 CI. The bench therefore needs a leaner plan before it is written, for example fewer samples per run
 with the binding patterns chosen per supply, or the first stage alone for the patterns whose later
-stages have a full period; the logic test already covers every pattern's function.
+stages have a full period; the logic test already covers every pattern's function. The bench
+as built keeps every sample and found the step to be the cost instead (The encoder bench, below).
+
+## The encoder bench
+
+`benches/encoder.py` feeds the rows encoder_errors and encoder_checks (1.0 and 1.5 V) and
+encoder_current (1.2 V) at every corner and temperature, so 18 code runs and 9 current runs on
+the extracted block (178 cells, 1,861 devices, 9,792 extracted capacitors). A code run simulates
+191 ns (16 samples and the three periods the pipeline needs after the last), and a current run
+101 ns (two edges of five samples each).
+
+Most of the cost was the time step. The deck saves only VDD, its current and the CODE outputs, and
+runs `tran 50p STOP 0 1n`, so the quiet part of each period steps up to 1 ns, at ngspice's
+default tolerances. The first four samples of a code run (71 ns) were run once each way, by hand
+with `/usr/bin/time -f %e ngspice -b encoder.sp` in a folder written by the bench's deck code:
+
+| point | deck | seconds | codes | CODE edges after CK | current per period |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.0 V | 5 ps step, 5 ps max step | 837.5 | 0, 0, 0, 0 | | |
+| ss, -40 C, 1.0 V | 50 ps step, 1 ns max step | 48.4 | 0, 0, 0, 0 | | |
+| ss, -40 C, 1.0 V | as above with reltol 3e-3 and trtol 15 | 43.5 | 126, 58, 9, 0 | | |
+| ff, -40 C, 1.5 V | 5 ps step, 5 ps max step | 691.4 | 43, 42, 26, 27 | 470 to 610 ps | 66.4 to 455.1 uA |
+| ff, -40 C, 1.5 V | 50 ps step, 1 ns max step | 76.6 | 43, 42, 26, 27 | 17 to 19 ps later, at most 4.0 % | -1.2 to +4.4 % |
+
+The long step gives the same codes as the 5 ps step, with CODE edges and the current of each period
+within a few per cent. The looser tolerances changed the codes of the failing corner, so they are
+not used. The zeros at ss, -40 C, 1.0 V are the block's misses at that corner (doc/sensor.md). A
+run that is only the set-up (0.5 ns) takes 7.4 s, most of it reading the models.
+
+One run of each kind through signoff, on commit 3ee57aa with up to two other simulations running
+on the machine, timed with `/usr/bin/time -f %e signoff sim signoff/droop_monitor.toml encoder
+--corner C --at temp=T --at vdd=V` (extraction of the block included):
+
+| run | seconds |
+|---|---|
+| code run, ss, -40 C, 1.0 V | 129.2 |
+| code run, ff, -40 C, 1.5 V | 147.7 |
+| current run, tt, 27 C, 1.2 V | 93.0 |
+| ngspice alone, code run at ss, -40 C, 1.0 V, by hand | 108.0 |
+
+Taking 148 s for each code run and 93 s for each current run, the 27 runs need about 3,500 s of
+one core, about 29 minutes on the 2 cores that the workplace's machine note gives. With today's
+CI of about 22 minutes there, CI would take about 51 minutes against the 60-minute limit, which
+leaves about 9 minutes.
+
+The latch CLK to Q that the bench reads come from a committed table, so CI does not run
+`benches/latch_clk_q.sp`. `python3 benches/latch_clk_q_table.py` runs it at its 27 points in
+about 70 s on two cores, against about 200 s a point for `benches/latch_timing.sp`.
 
 ## Earlier steps
 

@@ -165,6 +165,79 @@ wiring short, or one level in the first stage, is the next step, and the timing 
 stages after it waits for that (finding C1). The second and third stages and the holds at ff,
 -40 C, 1.5 V are not timed yet.
 
+### The bench
+
+`benches/encoder.py` drives the extracted block as the sampling latches would drive it, from
+ideal sources, and holds its codes to the model. CK rises at each CLK edge, because the stage
+registers are clocked from the CLK buffer before the next pulse opens the latches. Each sample's
+pattern on T and REF then settles at the latches' CLK to Q after that edge, as a 50 ps ramp
+centred on the rise or fall figure of `data/latch_clk_q.csv` for the corner, temperature and
+supply. That table comes from `benches/latch_clk_q.sp`, the circuit and first two passes of
+`benches/latch_timing.sp`, run by `benches/latch_clk_q_table.py` at every point the bench runs
+(27 points), and the bench stops with an error at a point it does not hold. The deck takes Q at
+its last crossing, because at ss, -40 C, 1.2 V the latch's operating point sits just above half
+the supply and crosses it in the first pulse. Taken at the first crossing, as `latch_timing.sp`
+takes it, the rising CLK to Q read -8.9 ns there. At ff, -40 C, 1.5 V the two decks agree within
+0.4 ps (521.3/578.0 ps against 521.4/578.3 ps).
+
+A code is read 0.1 ns before the fourth CK edge after its sample, and a bit between 20 % and 80 %
+of the supply counts as a wrong code. At 1.0 and 1.5 V the bench runs the 16 samples below at
+100 MHz and prints `encoder_errors` and `encoder_checks`. Position p of the search is bin p - 5, an
+edge is the first bin not passed, and the older edge is the first bin passed again. Every older
+edge is at least `least_gap` (26 bins) above the edge. Before the first sample the inputs hold an
+edge at bin 10 with REF at 1.
+
+| sample | edge | older edge | REF | what the move from the sample before exercises | model code |
+|---|---|---|---|---|---|
+| 0 | 43 | beyond | 1 | 33 bins up, p 15 to 48: both first-stage bits and every window position flip | 43 |
+| 1 | 42 | beyond | 1 | one bin down, p 48 to 47: level 2 and every bit below it flip | 42 |
+| 2 | 26 | 52 | 0 | 16 bins down, and REF flips, so every T flips | 26 |
+| 3 | 27 | 53 | 0 | one bin up, p 31 to 32: level 1 and every bit below it flip | 27 |
+| 4 | 18 | 44 | 1 | 9 bins down, REF flips | 18 |
+| 5 | 19 | 45 | 1 | one bin up, p 23 to 24: level 3 and every bit below it flip | 19 |
+| 6 | 23 | beyond | 1 | 4 bins up, the older edge leaves the chain | 23 |
+| 7 | 22 | 48 | 0 | one bin down, p 28 to 27: level 4 and every bit below it flip, REF flips | 22 |
+| 8 | 25 | 51 | 0 | 3 bins up | 25 |
+| 9 | 24 | 50 | 0 | one bin down, p 30 to 29: levels 5 and 6 flip | 24 |
+| 10 | 0 | 26 | 1 | underflow: bin 0 not passed while the search reads ones from bin 26 up | 0 |
+| 11 | 53 | beyond | 1 | 53 bins up, the edge at M - 1 | 53 |
+| 12 | 54 | beyond | 0 | overflow, every bin passed: p 58 to 59, level 6 alone flips, REF flips | 54 |
+| 13 | 19, bin 20 passed | beyond | 1 | a one-bin bubble above the edge, which level 5 reads | 21 |
+| 14 | 10 | 36 | 1 | 9 bins down | 10 |
+| 15 | 11 | 37 | 1 | one bin up, p 15 to 16: level 2 and every bit below it flip | 11 |
+
+Note that the overflow rule never decides a code of this block. With 54 bins the search itself
+returns 54 when every bin has passed, and the model shows that no valid pattern (older edge at
+least 26 bins above) ends the search at bin 53 with bin 53 passed. Samples 11 and 12 still cover
+both sides of the rule.
+
+At 1.2 V the bench measures the block's supply current instead. The edge is held at one bin with
+the older edge beyond the chain while REF flips every period, as with the launch polarity
+alternating. Every T then flips each period as well, not only those below the edge, because the
+bins above the edge hold the previous launch's level. The run holds the edge at bin 27 for five
+samples and then at bin 51 for five, averages the current from VDD over the two periods that
+follow the third CK edge after each edge's first sample, and prints `encoder_current_ua`, the
+worse of the two. The current that the ideal sources spend on the T, REF and CK wiring is not
+counted, so the figure is the block's own.
+
+The figures below come from `signoff sim signoff/droop_monitor.toml encoder --corner C --at temp=T
+--at vdd=V` on commit 3ee57aa, one run each:
+
+| corner | temp | vdd | errors | checks | current | seconds |
+|---|---|---|---|---|---|---|
+| ss | -40 C | 1.0 V | 16 | 16 | | 129.2 |
+| ff | -40 C | 1.5 V | 0 | 16 | | 147.7 |
+| tt | 27 C | 1.2 V | | | 318.6 uA (bin 27), 359.7 uA (bin 51) | 93.0 |
+
+At ss, -40 C, 1.0 V every code is wrong, most of them 0, as finding C1 predicts: the first stage
+settles 11.53 ns after the latches' Q against a period of 10 ns. The same deck with a 30 ns period,
+run by hand on the first four samples, gives all four codes right, so the misses are timing and
+not logic. The current is more than five times the 65 uA row. It is switching current: a code run
+at ff, -40 C, 1.5 V with a 5 ps step draws 0.7 uA on average in the last 4 ns of a period in
+which no input moves. The 3.2 to 3.6 pC drawn each period is about the 3.0 pF of the block's
+wiring charged once at 1.2 V, so the wiring that the floorplan of finding C1 is to shorten also
+sets the current.
+
 ## Launch-phase calibration
 
 The launch phase is cyclic, so calibration is the setting s, counted modulo 64, at which the code
