@@ -229,6 +229,11 @@ The figures below come from `signoff sim signoff/droop_monitor.toml encoder --co
 | ff | -40 C | 1.5 V | 0 | 16 | | 147.7 |
 | tt | 27 C | 1.2 V | | | 318.6 uA (bin 27), 359.7 uA (bin 51) | 93.0 |
 
+In `signoff run signoff/droop_monitor.toml --only spec -j 3` on commit 66a0bc9, stopped with 7 of
+its 27 encoder runs done, the same bench gave 16, 15 and 13 wrong codes at tt, 1.0 V and
+-40, 27 and 125 C, and none at tt, 1.5 V at any temperature, so the block misses at 1.0 V at the
+typical corner as well.
+
 At ss, -40 C, 1.0 V every code is wrong, most of them 0, as finding C1 predicts: the first stage
 settles 11.53 ns after the latches' Q against a period of 10 ns. The same deck with a 30 ns period,
 run by hand on the first four samples, gives all four codes right, so the misses are timing and
