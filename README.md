@@ -109,7 +109,7 @@ sizes, and sign-off checks that they equal the ones just built.
 | `benches/launch.sp` | the launch path's OUT rise against fall in bins of `tdc_bin` (read by `benches/launch_split.py`), and its supply current | the project's own launch_split, launch_current |
 | `benches/latch_timing.sp` | latch and dff D to Q, CLK to Q, set-up and hold | none; run by hand with `signoff sim` |
 | `benches/elements.sp` | delays of `dl_buffer_l35` and `tdc_bin_l35` as the tool characterises them | none; `tests/test_characterisation_check.py` runs it with `signoff sim` and holds the characterisation to it |
-| `benches/encoder_stage1.py` | when the encoder's first-stage register inputs settle after the latches' Q, on the schematic or the extracted netlist | none; run by hand after `make netlists`, and `signoff extract` for the extracted block (doc/sensor.md) |
+| `benches/encoder_timing.py` | each encoder stage's latest settling against its window and earliest change after CK, and the codes of 12 samples, on the schematic or the extracted netlist | none; run by hand after `make netlists`, and `signoff extract` for the extracted block (doc/sensor.md, Timing) |
 | `benches/encoder.py` | `tdc_encoder` driven as the sampling latches drive it at 100 MHz: 16 samples whose codes are compared with the model, and the block's supply current | the project's own encoder_errors, encoder_checks, encoder_current |
 | `benches/latch_clk_q.sp` | the sampling latch's CLK to Q, as `benches/latch_timing.sp` measures it, for `data/latch_clk_q.csv` | none; `benches/latch_clk_q_table.py` runs it at every point of the encoder bench |
 | `benches/aperture.sp` | whether the sampling latch takes D 10 ps either side of a given aperture | none; run by the same test with the committed apertures |
