@@ -17,9 +17,11 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = ("inv", "nand2", "nor2", "xor2", "mux2", "sel_buf", "dff", "tdc_encoder")
 PERIOD = 10.0
 EDGE = 0.05
-STAGES = (20, 9, 7)
+STAGES = (23, 17, 7)
 # the largest internal step; quiet stretches of a period step fast
 MAX_STEP = "0.5n"
+# how long after a capture edge a later stage's late input is still counted, ns
+LATE = 0.2
 
 # Samples as (measured edge, older edge, REF). The edge is the count of bins passed, the older
 # edge the first bin it has reached (None beyond the chain), and REF alternates as the launch
@@ -138,9 +140,12 @@ def measure(args, groups, time, waves):
         for n in range(len(SAMPLES)):
             capture = (n + 1 + stage) * PERIOD + args.ck
             launch = n * PERIOD + args.latch_q if stage == 0 else capture - PERIOD
+            # A late input is looked for up to the next sample's launch, or for a later stage
+            # until shortly after the capture edge, before any register can have moved.
+            end = launch + PERIOD if stage == 0 else capture + LATE
             for net in nets:
                 edges = crossings(time, waves[net], half)
-                inside = [t for t in edges if launch < t < capture]
+                inside = [t for t in edges if launch < t < end]
                 if inside and (settle is None or inside[-1] - launch > settle[0]):
                     settle = (inside[-1] - launch, net, n)
                 after = [t for t in edges if capture < t < capture + PERIOD]
@@ -153,6 +158,33 @@ def measure(args, groups, time, waves):
                       "setup_slack": window - settle[0], "change": change,
                       "hold_slack": change[0] - args.hold})
     return table
+
+
+def trace(args, block, time, waves, row):
+    """From a stage's latest input back through the input of each cell that settled last, with
+    each net's last crossing after the stage's launch."""
+    drivers = {pins.get("Y", pins.get("Q")): (cell, pins) for _, cell, pins in block.instances}
+    settle, net, n = row["settle"]
+    stage = row["stage"] - 1
+    capture = (n + 1 + stage) * PERIOD + args.ck
+    launch = n * PERIOD + args.latch_q if stage == 0 else capture - PERIOD
+    chain = []
+    while net in waves:
+        edges = [t for t in crossings(time, waves[net], args.vdd / 2) if launch < t < launch + PERIOD + LATE]
+        chain.append(f"{net} {edges[-1] - launch:.2f}" if edges else f"{net} -")
+        cell, pins = drivers.get(net, (None, {}))
+        if cell in (None, "dff"):
+            break
+        inputs = [value for pin, value in pins.items() if pin not in ("Y", "Q", "VDD", "VSS") and value in waves]
+        timed = []
+        for value in inputs:
+            late = [t for t in crossings(time, waves[value], args.vdd / 2) if launch < t < launch + PERIOD + LATE]
+            if late:
+                timed.append((late[-1], value))
+        if not timed:
+            break
+        net = max(timed)[1]
+    return " < ".join(chain)
 
 
 def codes(args, design, time, waves):
@@ -181,12 +213,18 @@ def main():
     parser.add_argument("--extracted", action="store_true")
     parser.add_argument("--run", default=None)
     parser.add_argument("--read", action="store_true", help="read the run's waveforms again, without simulating")
+    parser.add_argument("--trace", action="store_true",
+                        help="keep every cell output, and print the latest chain into each stage's latest input")
     args = parser.parse_args()
     run = args.run or os.path.join(ROOT, "build", f"encoder_timing_{args.corner}_{args.temp}_{args.vdd}")
 
     design = sizing_encoder(os.path.join(ROOT, "sizing", "droop_sensor.json"))
-    groups = registers(design.build())
+    block = design.build()
+    groups = registers(block)
     watched = [net for group in groups for net in group]
+    outputs = [pins.get("Y", pins.get("Q")) for _, _, pins in block.instances]
+    if args.trace:
+        watched += [net for net in outputs if net not in watched and not net.startswith("CODE")]
     os.makedirs(run, exist_ok=True)
     with open(os.path.join(run, "timing.sp"), "w") as handle:
         handle.write(deck(args, design, watched))
@@ -201,11 +239,15 @@ def main():
     print(f"{args.corner} {args.temp} C {args.vdd} V, latch CLK to Q {args.latch_q} ns, CK at "
           f"{args.ck} ns, set-up {args.setup} ns, hold {args.hold} ns, "
           f"{'extracted' if args.extracted else 'schematic'}")
-    for row in measure(args, groups, time, waves):
+    table = measure(args, groups, time, waves)
+    for row in table:
         settle, change = row["settle"], row["change"]
         print(f"stage {row['stage']}: settles {settle[0]:.2f} ns after its launch ({settle[1]}, sample "
               f"{settle[2]}), window {row['window']:.2f} ns, set-up slack {row['setup_slack']:.2f} ns; "
               f"first change {change[0]:.3f} ns after CK ({change[1]}), hold slack {row['hold_slack']:.3f} ns")
+    if args.trace:
+        for row in table:
+            print(f"stage {row['stage']} chain: " + trace(args, block, time, waves, row))
     wrong = codes(args, design, time, waves)
     print(f"codes: {len(SAMPLES) - len(wrong)} of {len(SAMPLES)} as the model gives")
     for n, value, model in wrong:
