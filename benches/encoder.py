@@ -19,11 +19,9 @@ import re
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-
-from latch_check import WaveformError, read, value_at  # noqa: E402
-from weydroopsizer import encoder  # noqa: E402
-from weydroopsizer.elements import ELEMENTS  # noqa: E402
+from latch_check import WaveformError, read, value_at
+from weydroopsizer import encoder
+from weydroopsizer.elements import ELEMENTS
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SIZING = os.path.join(ROOT, "sizing", "droop_sensor.json")

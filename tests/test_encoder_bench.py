@@ -1,3 +1,4 @@
+import importlib.util
 import os
 import subprocess
 import sys
@@ -6,14 +7,19 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.append(os.path.join(ROOT, "benches"))
 
-import encoder as bench  # noqa: E402
 from latch_check import WaveformError, read  # noqa: E402
 from weydroopsizer import encoder  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases", "encoder")
 SCRIPT = os.path.join(ROOT, "benches", "encoder.py")
+
+# layout/encoder.py is the module "encoder" for the layout tests, so the bench loads by its path
+# and benches/ goes last on the path
+spec = importlib.util.spec_from_file_location("encoder_bench", SCRIPT)
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
 
 
 def case(name):

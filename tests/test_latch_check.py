@@ -6,7 +6,7 @@ import pytest
 
 from conftest import ROOT
 
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.append(os.path.join(ROOT, "benches"))
 
 import latch_check  # noqa: E402
 

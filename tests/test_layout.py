@@ -155,18 +155,21 @@ def test_every_pin_of_a_gate_takes_its_own_met2_vertical(name, gate_devices, mon
     assert all(right - left >= encoder.PITCH - 1e-9 for left, right in zip(columns, columns[1:]))
 
 
-def test_the_encoder_places_each_register_beside_its_input():
+def test_the_encoder_places_each_register_and_its_buffer_beside_its_input():
     import encoder
     from tdc_encoder import sizing_encoder
 
     instances = sizing_encoder(encoder.SIZING).build().instances
     order = encoder.placement(instances)
     assert sorted(order) == sorted(instances)
+    outputs = {nets["Q"] for _, cell, nets in instances if cell == "dff"}
     for index, (_, cell, nets) in enumerate(order):
         if cell != "dff":
             continue
+        assert order[index + 1][1] == "sel_buf" and order[index + 1][2]["A"] == nets["Q"]
         before = index - 1
-        while order[before][1] == "dff" and nets["D"] not in order[before][2].values():
+        while (order[before][1] == "dff" or order[before][2].get("A") in outputs) \
+                and nets["D"] not in order[before][2].values():
             before -= 1
         assert nets["D"] in order[before][2].values()
 
