@@ -105,7 +105,9 @@ O3, B1 and B4) are covered in part by what exists now, and the column says how f
      - pytest of sweeps that end at 63, at 64 and 64, and reach 64 at 1.5 V. Row
        span_unclipped.
      - In part: the encoder model and the typed-out block give M when every bin reads one and
-       M - 1 for an edge at M - 1 (``tests/test_encoder.py``, ``tests/test_encoder_logic.py``).
+       M - 1 for an edge at M - 1 (``tests/test_encoder.py``, ``tests/test_encoder_logic.py``),
+       and the encoder's bench takes both codes through the drawn block (samples 11 and 12),
+       reading every sample right at every point but ss, 1.0 V.
        Waits for ``vsweep`` and its sweep tests.
    * - O5, L4
      - Nothing checked a read of the word being written, or the logger's path from the code
@@ -373,7 +375,11 @@ code tables and ``vsweep`` wait. R2-5 and R2-9 are covered in part: the encoder 
 underflow first and then overflow, and the typed-out ``tdc_encoder`` carries bins 0 and M - 1
 through its stage registers with their own sample and gives the model's code for every valid
 pattern (``tests/test_encoder.py`` with the patterns above, ``tests/test_encoder_logic.py``). The
-encoder's bench waits.
+encoder's bench (``benches/encoder.py``) runs the underflow sample and both sides of the overflow
+rule on the drawn block at every corner and temperature, and reads the model's code for all 16
+samples at every point but ss, 1.0 V, where it misses 12, 4 and 2 of them at -40, 27 and 125 C on
+timing (finding C1, commit 68d1029), so the bench part of both stays open. With 54 bins no valid pattern reaches the overflow rule itself: the search
+returns 54 when every bin has passed.
 
 Third review: sampling latches and the current budget
 =====================================================
@@ -408,13 +414,15 @@ name the runs that cover each finding now, all on extracted cells.
      - The latch and dff timing table (``latch_timing`` bench, doc/cells.md). The encoder's
        timing table and ``vsweep`` at ss -40 C, 1.0 V.
      - In part: at ss -40 C, 1.0 V the drawn latch has 1.05 ns D to Q and samples 0.89 ns
-       before a 1.97 ns pulse closes, so the first stage has about 8 ns. The typed-out encoder's
-       first stage settled 12.0 ns after the latches' Q there on its schematic with minimum
-       gates driving 16 and 30 mux selects, and 3.80 ns with a select driver for each eight
-       (``benches/encoder_stage1.py``, doc/sensor.md). On the drawn block, wiring included, it
-       settles 11.53 ns after the latches' Q, so the finding stands: the block's floorplan must
-       shorten the select and column wiring. Waits for that, the later stages, the holds and the
-       timing table.
+       before a 1.97 ns pulse closes. The encoder's timing table (``benches/encoder_timing.py``
+       on the extracted block, doc/sensor.md, Timing) has the first stage settle 6.69 ns after
+       the latches' Q against 6.80 ns with CK at the CLK edge, and the second and third stages
+       10.00 and 10.02 ns after CK against 9.61 ns, so they miss by about 0.4 ns, and 6 of 12
+       codes read right there. At ss 125 C every slack is positive (+1.78, +0.08, +0.69 ns), and
+       ff -40 C, 1.5 V holds with 0.52 ns or more. In CI the encoder's bench reads every code
+       right except at ss, 1.0 V (12, 4 and 2 of 16 wrong at -40, 27 and 125 C). Stays open until
+       the later stages close at ss -40 C (a stronger select driver than ``sel_buf``, or fewer
+       select loads a stage).
    * - C2
      - The budget left out activity that transparent latches bring, and its lines did not add
        up.
@@ -456,8 +464,11 @@ name the runs that cover each finding now, all on extracted cells.
 
 Held by the reader: the falling-edge register's hold against the reopened latch at ff -40 C,
 1.5 V (the latch reaches it 110 to 150 ps after CLK falls, and a flop kept its value with 120 ps
-of register clock lag, sim). The encoder has since moved to registers clocked before the next
-pulse, so this case comes back with the encoder's timing table.
+of register clock lag, sim). The encoder has since moved to registers clocked on the rising edge
+before the next pulse, so the case is now the reopened latch against the first stage's
+registers on REF, T0 and T53, which take the latches' Q with no gate between. The encoder's
+timing table covers it: at ff -40 C, 1.5 V their D moves 546 ps after CK, a hold slack of 519 ps,
+so the register clock may lag CLK by up to 0.52 ns there (doc/sensor.md, Timing).
 
 The drawn cells differ from the change in two ways, both inside it. The pulse is 1.97 ns at ss
 -40 C, 1.0 V rather than about 1.5 ns, because the project's latch error check asks for a D that
@@ -501,8 +512,9 @@ short model of the search. The plan carries every fix, and no limit was eased.
        ``tests/test_size.py`` works the centred search over every edge position for a gap just
        above M/2 and just below the search's own limit (M/2 - 1 for even M from 32), with
        ``tests/test_encoder.py`` holding that limit to every edge and older-edge pair. The
-       typed-out encoder centres the chain and gives the model's code for every valid pattern.
-       Waits for ``vsweep`` at ss, -40 C.
+       typed-out encoder centres the chain and gives the model's code for every valid pattern,
+       and the encoder's bench holds the drawn block to the model at 1.0 and 1.5 V (it misses
+       at 1.0 V on timing, finding C1). Waits for ``vsweep`` at ss, -40 C.
    * - D2
      - The launch path alone splits the two polarities by more than a bin.
      - ``launch_path`` OUT rise/fall 4207/3477 ps at ss, -40 C, 1.0 V (730 ps, 1.95 bins of
@@ -543,8 +555,9 @@ short model of the search. The plan carries every fix, and no limit was eased.
      - That test.
      - Covered: ``tests/test_encoder_logic.py`` evaluates the typed-out ``tdc_encoder`` netlist
        (54 bins) over 3,186 patterns against the model in CI, and the fault
-       ``encoder_swapped_mux``, which swaps two mux inputs in the generator, makes it fail
-       (doc/sensor.md, Encoder).
+       ``encoder_swapped_mux``, which swaps two mux inputs in the generator, makes it fail on
+       1,620 of them (doc/sensor.md, Encoder). It held every version of the block through the
+       timing changes, the registered code adders among them.
    * - D5
      - polarity_split is not measured at 1.25 V.
      - The row asks for both polarities at 1.0, 1.25 and 1.5 V at least, and only the

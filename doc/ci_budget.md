@@ -146,6 +146,29 @@ one core, about 29 minutes on the 2 cores that the workplace's machine note give
 CI of about 22 minutes there, CI would take about 51 minutes against the 60-minute limit, which
 leaves about 9 minutes.
 
+The block then grew to 240 cells and 2,570 devices (doc/sensor.md, Encoder). On commit 68d1029,
+with the machine otherwise idle and the two runs side by side, one run of each kind took:
+
+| run | command | seconds |
+|---|---|---|
+| code run, ss, -40 C, 1.0 V | `/usr/bin/time -f %e signoff sim signoff/droop_monitor.toml encoder --corner ss --at temp=-40 --at vdd=1.0` | 274.4 |
+| current run, ff, 125 C, 1.2 V | the same with `--corner ff --at temp=125 --at vdd=1.2` | 177.6 |
+
+The whole of `.ci/run` on that commit, in a fresh clone with a copy of the shared folder beside it,
+under `env -i` with PATH, PDK_ROOT, CI=true and an empty HOME, took 1418.7 s on 8 cores, of which
+sign-off's spec check took 1048 s against 134 s before the encoder bench. Taking the two runs
+above for every code and current run, the 27 encoder runs need about 18 x 274 + 9 x 178 = 6,500 s
+of one core, about 54 minutes on 2 cores, so CI would take about 76 minutes there against the
+60-minute limit. That is a miss. The figures are upper ones, because the runs at 1.5 V and at
+the fast corner step faster than the one at ss, -40 C, 1.0 V, but no run at those points was
+timed apart. The plan's lever for this, the characterisation rerun as a fixed subset under a
+stamp, would save about 10 minutes on 2 cores, which is not enough alone, and is not taken yet.
+
+`benches/encoder_timing.py` is run by hand, not in CI. One run simulates 151 ns (12 samples and
+three periods) at a 20 ps step with a 0.5 ns largest step and saves every register input. It
+took 160 to 170 s with three runs side by side, and about 4 minutes with `--trace`, which saves
+every cell output, with four runs side by side.
+
 The latch CLK to Q that the bench reads come from a committed table, so CI does not run
 `benches/latch_clk_q.sp`. `python3 benches/latch_clk_q_table.py` runs it at its 27 points in
 about 70 s on two cores, against about 200 s a point for `benches/latch_timing.sp`.

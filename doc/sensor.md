@@ -37,17 +37,27 @@ and the `dff`:
 | CK | in | the stage registers' clock, rising edge |
 | CODE0 to CODE6 | out | the code, three CK edges after its sample |
 
-The search is split 2/2/2 over three registered stages. The first stage compares bin 26 (position
-31) and then bin 10 or 42 (position 15 or 47), and selects with 4:1 mux trees the 15 positions that
-the last four levels may probe. Its 20 registers take those two bits, the 15 positions, REF and
-bins 0 and 53. The second stage compares two positions of the window and keeps the three that the
-last two levels may probe (10 registers), and the third finds the last two bits, takes off the
-offset with a constant subtractor, applies the end rules, and registers CODE (7 registers). A
-position outside the chain takes REF or its complement, whichever compares to one below the chain
-and to zero above it, so no XNOR is needed per bin and only six compares are made. A found bit that
-selects more than a few muxes drives them through `sel_buf`, an inverter pair whose output
-inverter is four times the gate width, one for each eight selects. The block has 178 instances:
-64 `mux2`, 37 `dff`, 33 `inv`, 15 `xor2`, 15 `nand2`, 8 `sel_buf` and 6 `nor2`.
+The search runs over three stages registered on CK. The first stage compares bin 26 (position
+31) and, beside it, bins 10 and 42 (positions 15 and 47), so that the second level's bit is a mux
+of two finished compares and the window waits for one select distribution. It selects with 4:1
+mux trees the 15 positions that the last four levels may probe, and registers those two bits,
+the 15 positions, REF twice, REF's complement twice, and bins 0 and 53. The second stage finds
+three more bits the same way, every position compared before it is selected, and compares the
+last level's two candidates. It also starts the code: the found position less the offset is eight
+times the upper three bits less the upper offset and the lower part's borrow, plus the lower three
+bits less the lower offset. The upper part for either borrow, the top rule's match on the upper
+bits, and the compares of bins 0 and 53 are made there from bits found early. The third stage
+makes the code for either value of the last bit, with the offset off and the end rules applied,
+lets the last bit choose between the two, and registers CODE, three CK edges after the sample.
+
+A position outside the chain takes REF or its complement, whichever compares to one below the
+chain and to zero above it, so no XNOR is needed per bin. A compare that selects drives its mux
+selects through `sel_buf`, an inverter pair whose output inverter is four times the gate width,
+one for each eight selects. Every register is a `dff` followed by a `sel_buf`, because the dff's
+own output pull-up (0.42/0.5 um) cannot charge a net across the block before its slave closes at
+ss, -40 C, 1.0 V. On the first drawn block that showed as a REF register whose Q never rose. The
+generator folds constant inputs away, so the offset's adders and the end rules type out no gate
+with a tied input. The block has 240 instances: 84 `mux2`, 62 `sel_buf`, 47 `dff`, 23 `xor2`, 14 `inv`, 7 `nand2` and 3 `nor2`.
 
 `tests/test_encoder_logic.py` reads the block's netlist as xschem writes it, evaluates it cell by
 cell with the function written beside each cell's schematic (`LOGIC` in `cells/schematics.py`,
@@ -74,10 +84,14 @@ Bin 0 reads one and the search does not end at bin 53, so the code is 25 - 5 = 2
 ### The layout
 
 `layout/encoder.py` draws `tdc_encoder` from the instance list that `cells/tdc_encoder.py` types
-out, so that the drawing and the schematic come from one source. The 178 cells abut in three rows
-of about 283 um in the generator's order, except that each register stands next to the gate that
-drives its D, or for a port, next to the first gate that reads it. The first row is the top one,
-so that the first stage, which reads the latches, lies nearest the ports. Each row has a channel
+out, so that the drawing and the schematic come from one source. The 240 cells abut in three rows
+of about 400 um in the generator's order, except that each register, with the `sel_buf` on its Q,
+stands next to the gate that drives its D, or for a port, next to the first gate that reads it.
+The generator places the first stage's compares and their select drivers in the middle of the
+window they select, so that each driver's selects run one way. A row breaks only before a cell
+that does not read the two cells before it, and every other row runs right to left, so that a net
+across a row's end stays short. The first row is the top one, so that the first stage, which
+reads the latches, lies nearest the ports. Each row has a channel
 above it. A net with two pins or more in a row has a met3 track in that row's channel, and each of
 its pins rises to the track on a met2 vertical of its own, from a via1 on the pin's met1 to a via2
 on the track. No leaf cell draws met2 or met3. The script puts each via1 where its pad keeps the
@@ -92,14 +106,16 @@ them, and the VDD rails run right to another.
 
 | figure | value |
 |---|---|
-| size | 286.96 x 61.25 um |
-| rows | 3, the longest 283.36 um |
-| met3 tracks | 16, 19 and 22 from the top row down, at a pitch of 0.63 um |
-| met4 columns | 90, at a pitch of 0.63 um |
-| area (signoff) | 17,575 um2 |
-| wiring (signoff) | 3,019 fF |
-| devices | 1,861 |
+| size | 403.80 x 63.14 um |
+| rows | 3, the longest 400.2 um |
+| met3 tracks | 14, 20 and 26 from the top row down, at a pitch of 0.63 um |
+| met4 columns | 105, at a pitch of 0.63 um |
+| area (signoff) | 25,494 um2 |
+| wiring (signoff) | 4,354 fF |
+| devices | 2,570 |
 
+The figures are those of commit ffa83f5 (`signoff extract signoff/droop_monitor.toml tdc_encoder`
+for the wiring and devices).
 After `make views`, `signoff run signoff/droop_monitor.toml` passed drc, lvs and pex on the block
 along with the other 34 cells and ended SIGNOFF OPEN with only specification rows of the pending
 list open.
@@ -110,22 +126,19 @@ The load the block puts on each latch's Q is more than the 2 fF that `benches/ce
 puts there. The schematic alone gave 3.0 to 5.9 fF. A latch that feeds a mux input sees the gates
 of one nfet (0.42/0.15 um) and one pfet (0.84/0.35 um), 3.0 fF at Cox = 8.33 fF/um2, and bin 26,
 which the first level compares directly, sees the two input devices of `xor2`'s AOI and its input
-inverter, 5.9 fF. On the extracted block (`signoff extract signoff/droop_monitor.toml`) each T net
-carries the same gate figure plus every extracted capacitance that touches it, which includes its
-port's rise to the top edge:
+inverter, 5.9 fF. On the extracted block (`signoff extract signoff/droop_monitor.toml`, commit
+ffa83f5) each T net carries the same gate figure plus every extracted capacitance that touches it,
+which includes its port's rise to the top edge:
 
 | T input | drives | gates | wiring | load |
 |---|---|---|---|---|
-| 51 inputs, all but T0, T26 and T53 | one mux input | 2.97 fF | 2.80 to 7.46 fF | 5.77 (T2) to 10.44 fF (T9) |
-| T0 | one mux input and a register's D | 2.97 fF | 6.47 fF | 9.45 fF |
-| T26 | the first level's compare | 5.95 fF | 4.88 fF | 10.83 fF |
-| T53 | one mux input and a register's D | 2.97 fF | 8.07 fF | 11.04 fF |
+| 49 inputs | one mux input | 2.92 fF | 2.85 to 6.73 fF | 5.78 (T35) to 9.66 fF (T41) |
+| T0 | one mux input and a register's D | 2.92 fF | 6.49 fF | 9.42 fF |
+| T10, T26, T42 | a first-stage compare | 5.85 fF | 4.27 to 4.34 fF | 10.12 to 10.19 fF |
+| T53 | one mux input and a register's D | 2.92 fF | 9.19 fF | 12.11 fF |
 
-So the load runs from 5.77 fF on T2 to 11.04 fF on T53. The 30 inputs read in the top row carry
-5.77 to 7.28 fF as mux inputs, and the 24 read in the middle row 7.83 to 10.44 fF, because their
-columns climb past the top row and its channel. No input is read in the bottom row. The
-registers on T0 and T53 also load those two with the drains of the dff's input gate, which the
-table leaves out.
+So the load runs from 5.78 fF on T35 to 12.11 fF on T53. The registers on T0 and T53 also load
+those two with the drains of the dff's input gate, which the table leaves out.
 
 With that load the bins miss their current row. `benches/cell_current.sp` with each Q at 6 fF and
 at 11 fF in place of 2 fF, run once each with `signoff sim signoff/droop_monitor.toml cell_current
@@ -135,35 +148,67 @@ gives 3.71 and 4.09 uA a bin, against 3.40 uA with 2 fF and the row's 3.5 uA. So
 ports sit in placement order rather than bin order, so each T climbs to the top edge, and the
 plan's search trees laid out along the chain would put each mux input next to its latch.
 
-REF is the reference latch's Q and reaches nine pins in the top two rows, so it carries far more,
-29.7 fF of gates and 75.1 fF of wiring by the same count. CK carries 84.1 fF of gates and
-249.3 fF of wiring, for the clock tree that will drive it.
+REF is the reference latch's Q and carries far more, 35.1 fF of gates and 103.5 fF of wiring by
+the same count. CK carries 105.2 fF of gates and 341.3 fF of wiring, for the clock tree that will
+drive it.
 
-`benches/encoder_stage1.py` times the first stage (run by hand). It moves every latch at once,
-from ideal sources with 50 ps edges, from an edge at bin 10 to one at bin 43, which flips both
-found bits and all 15 window positions, and reports when the last register input settles after
-the latches' Q. The schematic columns are its output on the committed block without wiring (50 ps
-step) and on the first typed-out block, which had no select drivers (10 ps step). The extracted
-columns come from `--extracted` on the drawn block after `signoff extract signoff/droop_monitor.toml
-tdc_encoder`, run on the commit that added that option (its block is that of ef3ea63):
+### Timing
 
-| corner | first bit, schematic | last register input, schematic | without select drivers, schematic | first bit, extracted | last register input, extracted |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.0 V | 0.52 ns | 3.80 ns | 12.02 ns | 1.48 ns | 11.53 ns |
-| ss, 125 C, 1.0 V | 0.45 ns | 3.59 ns | 10.22 ns | 1.10 ns | 8.82 ns |
-| tt, 27 C, 1.2 V | 0.31 ns | 1.84 ns | 5.61 ns | 0.70 ns | 4.32 ns |
-| ff, -40 C, 1.5 V | 0.20 ns | 0.98 ns | 2.79 ns | 0.40 ns | 2.06 ns |
+`benches/encoder_timing.py` (run by hand) drives the extracted block from ideal sources with 50 ps
+edges through 12 samples at 100 MHz, REF alternating as the launch polarity does. Each sample's
+pattern settles on T and REF at the latches' CLK to Q after its CLK edge, the later of rise and
+fall in `data/latch_clk_q.csv` for set-up and the earlier for hold, and CK rises at each CLK edge.
+For every stage it reports the latest crossing of half the supply on any of its register inputs
+after the stage's launch, and the earliest crossing after a CK edge. The first stage is launched
+by the latches' Q, so its window is a period less their CLK to Q and the dff's set-up. A later
+stage is launched by CK, so its window is a period less the set-up, and its longest path includes
+the dff's CLK to Q and the `sel_buf` behind it. The dff's set-up and hold are the worse of its
+rising and falling figures from `benches/latch_timing.sp` at each point (389 and 27 ps at ss,
+-40 C, 318 and 51 ps at ss, 125 C, both run by hand with `signoff sim`, and 55 and 27 ps at ff,
+-40 C, from doc/cells.md). The runs are those of commit ffa83f5:
 
-At ss, -40 C, 1.0 V the stage has about 8 ns: the latches' Q settle 2.8 ns after CLK, and the
-register can be clocked as late as just before the next pulse opens, about 2 ns after the next CLK
-edge, less the dff's 0.39 ns set-up. The select drivers brought the schematic well inside that,
-but the drawn block misses it by about 3.5 ns, before the latches' own drive is counted. The
-wiring triples the delay: every net with pins in two rows, and every port, runs on a met4 column
-and a met3 track across a block 287 um long (3.0 pF of wiring in all), and the found bits' selects
-are spread along the rows. A block laid out along the chain, with each level's select
-wiring short, or one level in the first stage, is the next step, and the timing table of the
-stages after it waits for that (finding C1). The second and third stages and the holds at ff,
--40 C, 1.5 V are not timed yet.
+    PYTHONPATH=cells:src python3 benches/encoder_timing.py --corner ss --temp -40 --vdd 1.0 \
+        --latch-q 2.813 --setup 0.389 --hold 0.027 --extracted --trace
+
+| stage | from | to | ss -40 C 1.0 V: longest, window, slack | ss 125 C 1.0 V: longest, window, slack |
+|---|---|---|---|---|
+| 1 | latches' Q | 23 registers | 6.69, 6.80, +0.11 ns | 5.42, 7.20, +1.78 ns |
+| 2 | CK | 17 registers | 10.00, 9.61, -0.39 ns | 9.60, 9.68, +0.08 ns |
+| 3 | CK | 7 CODE registers | 10.02, 9.61, -0.41 ns | 8.99, 9.68, +0.69 ns |
+
+The holds are taken at ff, -40 C, 1.5 V, where the latches reopen on the same CLK edge that
+clocks the registers and reach Q 521 ps after it. The first stage's registers on REF, T0 and T53
+take the latches' Q with no gate between, so their D moves 546 ps after CK, a hold slack of
+519 ps: the register clock may arrive up to 0.52 ns after CLK at that corner before a register
+takes the next sample. The later stages' registers see their first change 649 ps (stage 2) and
+1164 ps (stage 3) after CK, slacks of 622 and 1137 ps, less any skew of CK inside the block, which
+the capacitance-only extraction does not show. That covers the falling-edge hold case that the
+third review left to this table: with registers clocked on the rising edge, before the next pulse,
+the case is the reopened latch against the first stage's direct registers.
+
+CODE is valid three periods after its sample: it is registered on the third CK edge after the
+sample's CLK edge, and holds until the fourth.
+
+The table does not close finding C1. At ss, 125 C every slack is positive but the second stage's
+0.08 ns is thin, and the same run read 11 of its 12 codes right. At ss, -40 C the second and third
+stages miss by about 0.4 ns and the run read 6 of 12 right. At ff, -40 C, 1.5 V all 12 were right,
+and at tt, -40 C, 1.0 V, with a dff set-up of 200 ps taken without a measurement, all 12 as well.
+`--trace` names each stage's latest chain at ss, -40 C:
+
+| stage | latest chain, ns after the launch |
+|---|---|
+| 1 | REF at 0.03, first-stage compare 1.28, its `sel_buf` 3.52, first window mux 5.49, second 6.69 |
+| 2 | REF register at 2.77, its `sel_buf` 4.72, a compare 7.21, its `sel_buf` 8.97, window muxes 8.72 and 10.00 |
+| 3 | register at 2.23, its `sel_buf` 3.41, the top match 3.97 to 6.06, the end rules' `sel_buf` 7.29, end-rule mux 9.29, last bit's mux 10.02 |
+
+Every stage spends most of its time in `sel_buf` and mux levels of 1.2 to 2.5 ns each: the gates
+are at the minimum width with lvt pfets at L 0.35 um, and each net carries about 18 fF of wiring
+on average. The dff's CLK to Q is 2.4 ns of each later stage. The first drawn block, with both
+first-stage levels in series and a compare after each mux, settled 11.53 ns after the latches' Q
+(`benches/encoder_stage1.py`, since replaced, on the block of ef3ea63). The working copies
+between that block and this one were timed with the same bench and not kept. What is left to do
+is a stronger select driver than `sel_buf`, or fewer select loads a stage, for about 0.5 ns in
+each of the second and third stages at ss, -40 C.
 
 ### The bench
 
@@ -220,28 +265,65 @@ follow the third CK edge after each edge's first sample, and prints `encoder_cur
 worse of the two. The current that the ideal sources spend on the T, REF and CK wiring is not
 counted, so the figure is the block's own.
 
-The figures below come from `signoff sim signoff/droop_monitor.toml encoder --corner C --at temp=T
---at vdd=V` on commit 3ee57aa, one run each:
+The whole sign-off of commit 68d1029 (`.ci/run` on a clean clone) judged the block at every corner,
+temperature and supply of the rows:
 
-| corner | temp | vdd | errors | checks | current | seconds |
-|---|---|---|---|---|---|---|
-| ss | -40 C | 1.0 V | 16 | 16 | | 129.2 |
-| ff | -40 C | 1.5 V | 0 | 16 | | 147.7 |
-| tt | 27 C | 1.2 V | | | 318.6 uA (bin 27), 359.7 uA (bin 51) | 93.0 |
+| corner | encoder_errors at 1.0 V, -40, 27, 125 C | at 1.5 V | encoder_checks | encoder_current at 1.2 V, -40, 27, 125 C |
+|---|---|---|---|---|
+| tt | 0, 0, 0 | 0, 0, 0 | 16 everywhere | 280.9, 292.9, 355.3 uA |
+| ss | 12, 4, 2 | 0, 0, 0 | 16 everywhere | 273.3, 284.3, 302.1 uA |
+| ff | 0, 0, 0 | 0, 0, 0 | 16 everywhere | 282.4, 301.8, 528.1 uA |
 
-In `signoff run signoff/droop_monitor.toml --only spec -j 3` on commit 66a0bc9, stopped with 7 of
-its 27 encoder runs done, the same bench gave 16, 15 and 13 wrong codes at tt, 1.0 V and
--40, 27 and 125 C, and none at tt, 1.5 V at any temperature, so the block misses at 1.0 V at the
-typical corner as well.
+So the block gives the model's code for every sample at tt and ff, and at ss at 1.5 V, and misses
+only at ss, 1.0 V, where its second and third stages run past the period (Timing above). The
+current misses the 65 uA row at every point, by four to eight times (Current by hand below). At
+ff, 125 C it is about 230 uA above the other points, most likely the leakage of 2,570 devices at
+that corner; the bench does not measure leakage apart, so that is not shown.
 
-At ss, -40 C, 1.0 V every code is wrong, most of them 0, as finding C1 predicts: the first stage
-settles 11.53 ns after the latches' Q against a period of 10 ns. The same deck with a 30 ns period,
-run by hand on the first four samples, gives all four codes right, so the misses are timing and
-not logic. The current is more than five times the 65 uA row. It is switching current: a code run
-at ff, -40 C, 1.5 V with a 5 ps step draws 0.7 uA on average in the last 4 ns of a period in
-which no input moves. The 3.2 to 3.6 pC drawn each period is about the 3.0 pF of the block's
-wiring charged once at 1.2 V, so the wiring that the floorplan of finding C1 is to shorten also
-sets the current.
+Before the changes of finding C1 the first drawn block (commit 3ee57aa, one `signoff sim` run each)
+read all 16 codes wrong at ss, -40 C, 1.0 V, and 16, 15 and 13 at tt, 1.0 V and -40, 27 and
+125 C, in a spec run stopped with 7 of its 27 encoder runs done (commit 66a0bc9). The same deck
+with a 30 ns period, run by hand on the first four samples, gave all four codes right, so those
+misses were timing and not logic. Its current was 318.6 and 359.7 uA at tt, 27 C, 1.2 V, and a
+code run at ff, -40 C, 1.5 V with a 5 ps step drew 0.7 uA on average in the last 4 ns of a period
+in which no input moved, so the current is switching current.
+
+### Current by hand
+
+With the edge held and REF alternating, every T and REF flip each period, and with them every
+window mux, the window registers, the REF registers and the buffers behind them and the
+second stage's compare inputs, while the compares' results and everything after them hold. Each
+node draws C V from the supply once for every rise, so a node that flips every period draws it
+every other period, and the dff's clock nodes every period. The loads are counted as in
+doc/cells.md (C V f by hand): the extracted wiring that touches the node, Cox W L of the gates it
+drives plus 0.56 fF per um of gate width, and its drain junctions at the kit's tt zero-bias values
+times 0.8. Which nodes flip comes from the logic evaluation of `tests/test_encoder_logic.py` on
+the two samples, and the sums over the extracted netlist of commit ffa83f5 were taken with a
+short script that is not kept:
+
+| nodes | charge | rises a period |
+|---|---|---|
+| cell outputs that flip (T, REF and CK are driven from outside) | 1917.9 fF | 1/2 |
+| the dff's data nodes behind a flipping D | 317.7 fF | 1/2 |
+| mux2 nodes behind a flipping input | 352.2 fF | 1/2 |
+| sel_buf inner nodes behind a flipping input | 369.9 fF | 1/2 |
+| xor2 inner nodes behind a flipping input | 273.3 fF | 1/2 |
+| the dff's clock nodes, 47 registers | 648.1 fF | 1 |
+
+That is (1917.9 + 317.7 + 352.2 + 369.9 + 273.3) / 2 + 648.1 = 2264 fF a period, and 2264 fF x
+1.2 V x 100 MHz = 272 uA, against 253.3 uA (edge at bin 27) and 292.9 uA (edge at bin 51) from the
+bench at tt, 27 C, 1.2 V (`signoff sim signoff/droop_monitor.toml encoder --corner tt --at temp=27
+--at vdd=1.2`, commit ffa83f5). The hand count does not see glitches, which the bench does, and
+counts every gate with its whole Cox W L. CK itself (468.6 fF with its gates), T (434.6 fF in all)
+and REF (147.5 fF) are charged by the bench's sources and are in neither figure.
+
+The row's 65 uA is the plan's allowance for about 35 register bits at 1.5 uA a bit and the
+selected-bit compare. It assumed that the mux trees stay quiet, but the trees select raw latch
+outputs, and with the launch polarity alternating every latch's Q flips every period, so the
+whole first stage and its registers switch at 100 MHz. The row cannot be met by sizing this
+block: the register clocks alone draw 648 fF x 1.2 V x 100 MHz = 78 uA. Meeting it takes a change
+to how the search sees the bins, so that the trees do not flip with the launch polarity, and to
+the registers' clocking. That is a change to the plan, so it is reviewed before design work.
 
 ## Launch-phase calibration
 
