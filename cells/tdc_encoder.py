@@ -127,8 +127,9 @@ class Encoder:
         return self.block.xor(raw, ref_bar if self.flips(position) else ref)
 
     def drivers(self, select, loads, direct=DIRECT_SELECTS):
-        """The select nets for `loads` mux selects, taken in order: the found bit itself for a
-        few, else one sel_buf for each eight, all placed beside the compare that drives them."""
+        """The select nets for `loads` mux selects, taken in order: the found bit itself for up
+        to `direct` loads, else one sel_buf for each eight, all placed beside the compare that
+        drives them."""
         if loads <= direct or select in LEVELS:
             return iter([select] * loads)
         count = -(-loads // SELECTS_PER_DRIVER)
@@ -166,9 +167,8 @@ class Encoder:
             window.append(block.mux(below, above, next(b5_selects)))
         cells = block.instances
         block.instances = cells[:start] + cells[middle:half] + cells[start:middle] + cells[half:]
-        # REF's complement has a register of its own, so that each compare input of the second
-        # stage hangs on a sel_buf and not on one inverter.
-        # REF and its complement are registered twice, each copy for half the compares.
+        # REF and its complement are registered twice, each copy for half of the second stage's
+        # compares, so that no compare input hangs on one inverter or one overloaded buffer.
         first = [block.register(net)
                  for net in [b5, b4, "REF", "REF", ref_bar, ref_bar, "T0", f"T{self.bins - 1}", *window]]
         b5, b4, ref, other_ref, ref_bar, other_ref_bar, t0, top = first[:8]
