@@ -89,7 +89,8 @@ second at 0.50 s. The goal of the whole search in under a second is met.
 1 s of pytest, and sign-off's faults step runs it once more on a copy with the swapped-mux fault,
 after `make netlists` there; the faults step took 7 s with both faults
 (`signoff run signoff/droop_monitor.toml --only faults`, commit be0bee7). No simulator runs in
-either. `benches/encoder_stage1.py` is run by hand, not in CI.
+either. `benches/encoder_timing.py`, which replaced `benches/encoder_stage1.py`, is run by hand, not
+in CI.
 
 Before the encoder's own bench was built (below), its cost was estimated. The schematic block (178
 instances, about 1,800 devices, no wiring) takes 70 s of one core for the 40 ns of

@@ -57,7 +57,8 @@ one for each eight selects. Every register is a `dff` followed by a `sel_buf`, b
 own output pull-up (0.42/0.5 um) cannot charge a net across the block before its slave closes at
 ss, -40 C, 1.0 V. On the first drawn block that showed as a REF register whose Q never rose. The
 generator folds constant inputs away, so the offset's adders and the end rules type out no gate
-with a tied input. The block has 240 instances: 84 `mux2`, 62 `sel_buf`, 47 `dff`, 23 `xor2`, 14 `inv`, 7 `nand2` and 3 `nor2`.
+with a tied input. The block has 240 instances: 84 `mux2`, 62 `sel_buf`, 47 `dff`, 23 `xor2`,
+14 `inv`, 7 `nand2` and 3 `nor2`.
 
 `tests/test_encoder_logic.py` reads the block's netlist as xschem writes it, evaluates it cell by
 cell with the function written beside each cell's schematic (`LOGIC` in `cells/schematics.py`,
