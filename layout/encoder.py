@@ -191,8 +191,8 @@ def placement(instances):
     buffer on a register's Q goes with it."""
     registers = [instance for instance in instances if instance[1] == "dff"]
     outputs = {nets["Q"] for _, _, nets in registers}
-    buffers = {nets["A"]: instance for instance in instances
-               for _, _, nets in [instance] if instance[1] == "sel_buf" and nets["A"] in outputs}
+    buffers = {instance[2]["A"]: instance for instance in instances
+               if instance[1] == "sel_buf" and instance[2]["A"] in outputs}
     gates_first = [instance for instance in instances
                    if instance[1] != "dff" and instance not in buffers.values()]
     drivers = {nets["Y"]: name for name, _, nets in gates_first}
