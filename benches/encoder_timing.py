@@ -10,6 +10,8 @@ import os
 import subprocess
 import sys
 
+import latch_check
+from latch_check import read, value_at
 from tdc_encoder import CODE_BITS, sizing_encoder
 from weydroopsizer import corners, encoder
 
@@ -100,34 +102,14 @@ def deck(args, design, watched):
 
 
 def read_waves(path, names):
-    try:
-        rows = open(path).read().split("\n")
-    except FileNotFoundError:
-        raise TimingError(f"{path}: no waveforms") from None
-    header = rows[0].split()
-    if len(header) != len(names) + 1:
-        raise TimingError(f"{path}: {len(header) - 1} vectors, expected {len(names)}")
-    data = [[float(x) for x in row.split()] for row in rows[1:] if row.strip()]
-    if not data:
-        raise TimingError(f"{path}: no points")
-    time = [row[0] * 1e9 for row in data]
-    return time, {name: [row[k + 1] for row in data] for k, name in enumerate(names)}
+    """Time in ns and each watched net's wave, from the run's wrdata file."""
+    vectors = {name: probe(name) if not name.startswith("code") else f"v({name})" for name in names}
+    columns = read(path, required=("time", *vectors.values()))
+    return [t * 1e9 for t in columns["time"]], {name: columns[vector] for name, vector in vectors.items()}
 
 
 def crossings(time, wave, level):
-    found = []
-    for k in range(1, len(time)):
-        a, b = wave[k - 1] - level, wave[k] - level
-        if a == 0 or a * b < 0:
-            found.append(time[k - 1] + (time[k] - time[k - 1]) * (a / (a - b) if a != b else 0))
-    return found
-
-
-def level_at(time, wave, at):
-    for k in range(1, len(time)):
-        if time[k] >= at:
-            return wave[k]
-    raise TimingError(f"no point at {at} ns")
+    return sorted(latch_check.crossings(time, wave, level, True) + latch_check.crossings(time, wave, level, False))
 
 
 def measure(args, groups, time, waves):
@@ -193,7 +175,7 @@ def codes(args, design, time, waves):
     wrong = []
     for n, (edge, older, ref) in enumerate(SAMPLES):
         at = (n + 4) * PERIOD + args.ck - 0.2
-        value = sum((level_at(time, waves[f"code{bit}"], at) > args.vdd / 2) << bit for bit in range(CODE_BITS))
+        value = sum((value_at(time, waves[f"code{bit}"], at) > args.vdd / 2) << bit for bit in range(CODE_BITS))
         model = encoder.code_from_latches(latches(design.bins, edge, older, ref), ref, design.bins)
         if value != model:
             wrong.append((n, value, model))
@@ -221,7 +203,8 @@ def main():
     design = sizing_encoder(os.path.join(ROOT, "sizing", "droop_sensor.json"))
     block = design.build()
     groups = registers(block)
-    watched = [net for group in groups for net in group]
+    # a net that feeds two registers is saved once
+    watched = list(dict.fromkeys(net for group in groups for net in group))
     outputs = [pins.get("Y", pins.get("Q")) for _, _, pins in block.instances]
     if args.trace:
         watched += [net for net in outputs if net not in watched and not net.startswith("CODE")]

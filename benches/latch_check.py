@@ -32,6 +32,8 @@ def read(path, required=COLUMNS):
     if not lines:
         raise WaveformError(f"{path}: empty")
     names = lines[0]
+    if len(set(names)) != len(names):
+        raise WaveformError(f"{path}: a column name appears twice")
     columns = {name: [] for name in names}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):

@@ -123,6 +123,7 @@ def test_a_missing_pb_column_fails(tmp_path):
     ("", "empty"),
     ("time v(vdd) v(tp) v(tpb)\n0 1 0\n", "3 values for 4 columns"),
     ("time v(vdd) v(tp) v(tpb)\n0 1 0 x\n", "not a number"),
+    ("time v(vdd) v(tp) v(tp) v(tpb)\n0 1 0 0 1\n1 1 0 0 1\n", "appears twice"),
 ])
 def test_a_garbled_file_fails(tmp_path, text, message):
     path = tmp_path / "latch_test.txt"
