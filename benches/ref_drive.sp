@@ -3,7 +3,7 @@
 * stage of the chain does. Its D alternates every period, as REF does with the launch polarity,
 * and is settled 5 ns before each CLK edge; its Q is the encoder's REF input. The encoder's T
 * inputs and CK are held low, so that REF alone moves. benches/ref_check.py counts the samples
-* that REF loses.
+* that REF loses, on the input and on ref_in, the output of the encoder's REF buffer.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -40,6 +40,6 @@ set num_threads=1
 tran 20p 65n 0 0.5n
 set wr_singlescale
 set wr_vecnames
-wrdata ref_drive.txt v(vdd) v(clk) v(d) v(ref)
+wrdata ref_drive.txt v(vdd) v(clk) v(d) v(ref) v(xenc.ref_in)
 .endc
 .end

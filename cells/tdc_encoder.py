@@ -138,9 +138,6 @@ class Encoder:
 
     def build(self):
         block = self.block
-        # REF's complement feeds the mux inputs outside the chain at both ends of the window, so
-        # it is driven by a sel_buf.
-        ref, ref_bar = "REF", block.net("sel_buf", A=block.inverse("REF"))
 
         def leaf(position):
             return self.leaf(position, ref, ref_bar)
@@ -150,11 +147,25 @@ class Encoder:
         # compares and their drivers are placed in the middle of the window, so that each
         # driver's selects run one way.
         start = len(block.instances)
-        b5 = self.compare(leaf(31), 31, ref, ref_bar)
+        # The REF input is the reference latch's Q, whose output inverter cannot carry more than
+        # a gate or two within its pulse, so REF drives one sel_buf, beside the compares. That
+        # buffer drives the three compares below, a sel_buf for the mux inputs outside the chain
+        # and the REF registers, and the inverter of REF's complement, which a sel_buf drives to
+        # the mux inputs and registers too. The layout puts each register behind its driver, so
+        # the complement's buffer goes first, then the inverter and REF's buffer with their
+        # registers, and the input's buffer last, next to the compares. Its output has a name
+        # of its own, ref_in, for the bench that drives REF from the reference latch.
+        ref_compare = "ref_in"
+        block.add("sel_buf", A="REF", Y=ref_compare)
+        ref_bar = block.net("sel_buf", A=block.inverse(ref_compare))
+        ref = block.net("sel_buf", A=ref_compare)
+        own = block.instances[start:]
+        block.instances[start:] = [own[2], own[1], own[3], own[0]]
+        b5 = self.compare(leaf(31), 31, ref_compare, ref_bar)
         b5_selects = self.drivers(b5, 16)
-        lower = self.compare(leaf(15), 15, ref, ref_bar)
+        lower = self.compare(leaf(15), 15, ref_compare, ref_bar)
         lower_selects = self.drivers(lower, 15)
-        upper = self.compare(leaf(47), 47, ref, ref_bar)
+        upper = self.compare(leaf(47), 47, ref_compare, ref_bar)
         upper_selects = self.drivers(upper, 15)
         b4 = block.mux(lower, upper, next(b5_selects))
         middle = len(block.instances)
@@ -170,7 +181,7 @@ class Encoder:
         # REF and its complement are registered twice, each copy for half of the second stage's
         # compares, so that no compare input hangs on one inverter or one overloaded buffer.
         first = [block.register(net)
-                 for net in [b5, b4, "REF", "REF", ref_bar, ref_bar, "T0", f"T{self.bins - 1}", *window]]
+                 for net in [b5, b4, ref, ref, ref_bar, ref_bar, "T0", f"T{self.bins - 1}", *window]]
         b5, b4, ref, other_ref, ref_bar, other_ref_bar, t0, top = first[:8]
         window = first[8:]
 

@@ -245,6 +245,14 @@ def test_one_current_item_worked_by_hand(library):
     assert by_hand == pytest.approx(9.50, abs=0.01)
 
 
+def test_the_ref_buffers_item_worked_by_hand(library):
+    """205.1 fF charged from 1.2 V each time REF rises, once every two 10 ns periods."""
+    by_hand = 205.1e-15 * 1.2 / 20e-9 * 1e6
+    items = size.current_items(library, "dl_buffer_l70", 7, "tdc_bin_w64_l35", 54, REQUEST)
+    assert items["REF buffers in the encoder"] == pytest.approx(by_hand, rel=1e-6)
+    assert by_hand == pytest.approx(12.31, abs=0.01)
+
+
 # the pickers and the small pieces
 
 @pytest.mark.parametrize("order", [1, -1])

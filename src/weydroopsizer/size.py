@@ -39,6 +39,11 @@ ENCODER_UA = ((48, 65.0), (64, 70.0))
 ROUTE_UA_PER_BIN = 25.0 / 64
 LOGGER_UA = 55.0
 REGISTER_FILE_UA = 55.0
+# The drawn encoder's REF input buffer and REF buffer: what they charge each time REF rises, in
+# fF, the extracted wiring and the gates' Cox W L of ref_in, REF's buffered net and the two
+# buffers' inner nodes (doc/sensor.md, REF from the reference latch). REF rises every other
+# period, as the launch polarity alternates.
+REF_BUFFERS_FF = 205.1
 
 RANKED = 10
 CONDITIONS = ("tap", "step", "polarity", "gap", "span", "top", "current")
@@ -383,6 +388,7 @@ def current_items(library, line, stages, bins, count, request):
         "delay line": stages * per_period(library, line, request),
         "bins with their latches' captures": count * (per_period(library, bins, request) + capture),
         "reference latch, as one more bin": per_period(library, bins, request) + capture,
+        "REF buffers in the encoder": REF_BUFFERS_FF * 1e-15 * CURRENT_AT[2] * request.clock_mhz * 1e6 / 2 * 1e6,
         "CLK buffer, pulse and first spine stage": spine_part(SPINE),
         "further spine stages": (clock_stages - 1) * spine_part(STAGE),
         "allowance: encoder": low_ua + (count - low) * (high_ua - low_ua) / (high - low),
