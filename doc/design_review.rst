@@ -377,8 +377,8 @@ through its stage registers with their own sample and gives the model's code for
 pattern (``tests/test_encoder.py`` with the patterns above, ``tests/test_encoder_logic.py``). The
 encoder's bench (``benches/encoder.py``) runs the underflow sample and both sides of the overflow
 rule on the drawn block at every corner and temperature, and reads the model's code for all 16
-samples at every point but ss, 1.0 V, where it misses 12, 4 and 2 of them at -40, 27 and 125 C on
-timing (finding C1, commit 68d1029), so the bench part of both stays open. With 54 bins no valid pattern reaches the overflow rule itself: the search
+samples at every point but ss, 1.0 V, where it misses 9, 5 and 1 of them at -40, 27 and 125 C on
+timing (finding C1, commit 7109bb9), so the bench part of both stays open. With 54 bins no valid pattern reaches the overflow rule itself: the search
 returns 54 when every bin has passed.
 
 Third review: sampling latches and the current budget
@@ -415,14 +415,14 @@ name the runs that cover each finding now, all on extracted cells.
        timing table and ``vsweep`` at ss -40 C, 1.0 V.
      - In part: at ss -40 C, 1.0 V the drawn latch has 1.05 ns D to Q and samples 0.89 ns
        before a 1.97 ns pulse closes. The encoder's timing table (``benches/encoder_timing.py``
-       on the extracted block, doc/sensor.md, Timing) has the first stage settle 6.69 ns after
-       the latches' Q against 6.80 ns with CK at the CLK edge, and the second and third stages
-       10.00 and 10.02 ns after CK against 9.61 ns, so they miss by about 0.4 ns, and 6 of 12
-       codes read right there. At ss 125 C every slack is positive (+1.78, +0.08, +0.69 ns), and
-       ff -40 C, 1.5 V holds with 0.52 ns or more. In CI the encoder's bench reads every code
-       right except at ss, 1.0 V (12, 4 and 2 of 16 wrong at -40, 27 and 125 C). Stays open until
-       the later stages close at ss -40 C (a stronger select driver than ``sel_buf``, or fewer
-       select loads a stage).
+       on the extracted block, doc/sensor.md, Timing) has the first stage settle 8.56 ns after
+       the latches' Q against 6.80 ns with CK at the CLK edge, REF reaching the compares through
+       the REF buffer, and the second and third stages 9.97 and 10.01 ns after CK against
+       9.61 ns, so they miss by about 0.4 ns, and 4 of 12 codes read right there. At ss 125 C
+       every slack is positive (+0.32, +0.25, +0.63 ns), and ff -40 C, 1.5 V holds with 0.57 ns
+       or more. The encoder's bench reads every code right except at ss, 1.0 V (9, 5 and 1 of 16
+       wrong at -40, 27 and 125 C, commit 7109bb9). Stays open until every stage closes at ss
+       -40 C (a stronger select driver than ``sel_buf``, or fewer select loads a stage).
    * - C2
      - The budget left out activity that transparent latches bring, and its lines did not add
        up.
@@ -461,14 +461,21 @@ name the runs that cover each finding now, all on extracted cells.
      - The sampler's input is a transistor gate, so the bin's load is the same in both states.
      - Row bin_open_closed, within 2 % at 1.0 V.
      - Covered: at most 1.50 % (ff 27 C) over all nine corner and temperature pairs.
+   * - C5
+     - The reference latch cannot carry the encoder's REF net.
+     - 139 fF: 2 or 3 of 6 samples lost everywhere.
+     - every code
+     - REF enters through one ``sel_buf``.
+     - Row ref_lost.
+     - Covered: none lost at 12 points.
 
 Held by the reader: the falling-edge register's hold against the reopened latch at ff -40 C,
 1.5 V (the latch reaches it 110 to 150 ps after CLK falls, and a flop kept its value with 120 ps
 of register clock lag, sim). The encoder has since moved to registers clocked on the rising edge
 before the next pulse, so the case is now the reopened latch against the first stage's
-registers on REF, T0 and T53, which take the latches' Q with no gate between. The encoder's
-timing table covers it: at ff -40 C, 1.5 V their D moves 546 ps after CK, a hold slack of 519 ps,
-so the register clock may lag CLK by up to 0.52 ns there (doc/sensor.md, Timing).
+registers on T0 and T53, which take the latches' Q with no gate between. The encoder's timing
+table covers it: at ff -40 C, 1.5 V their D moves 603 ps after CK, a hold slack of 576 ps, so the
+register clock may lag CLK by up to 0.57 ns there (doc/sensor.md, Timing).
 
 The drawn cells differ from the change in two ways, both inside it. The pulse is 1.97 ns at ss
 -40 C, 1.0 V rather than about 1.5 ns, because the project's latch error check asks for a D that

@@ -5,7 +5,7 @@ every figure below is a prediction from the element models, made by
 
     weydroopsizer size --mv-per-bin 10
 
-on commit 9c6127f (`make sizing` writes `sizing/droop_sensor.json` and both figures). How the
+on commit 7109bb9 (`make sizing` writes `sizing/droop_sensor.json` and both figures). How the
 prediction is made is in doc/sizing.md.
 
 ## Sensor
@@ -20,9 +20,9 @@ prediction is made is in doc/sizing.md.
 | encoder gap | 27.95 bins at worst (ss, 125 C), more than 27 needed |
 | polarity split | 0.327 bins at worst (tt, 125 C) |
 | reference tap margin | 1280.5 ps at worst |
-| supply current | 406.32 uA at ff, 125 C, 1.2 V, 100 MHz, allowances included |
+| supply current | 418.63 uA at ff, 125 C, 1.2 V, 100 MHz, allowances included |
 
-The request of 10 mV/bin is finer than what holds, and the gap binds (doc/sizing.md, Result).
+The request of 10 mV/bin is finer than what holds, and the current binds (doc/sizing.md, Result).
 
 ## Codes and steps
 
@@ -55,13 +55,14 @@ code's interval, for turning a code read from the sensor back into a supply.
 | delay line | 9.5 |
 | bins with their latches' captures | 96.75 |
 | reference latch, as one more bin | 1.79 |
+| REF buffers in the encoder | 12.31 |
 | CLK buffer, pulse and first spine stage | 22.27 |
 | further spine stages | 69.51 |
 | allowance: encoder | 66.88 |
 | allowance: routes to the search trees | 21.09 |
 | allowance: logger | 55 |
 | allowance: register file | 55 |
-| total | 406.32 |
+| total | 418.63 |
 
 The allowances are the plan's figures for the parts not drawn yet.
 

@@ -33,7 +33,7 @@ and the `dff`:
 | port | direction | meaning |
 |---|---|---|
 | T0 to T53 | in | the sampling latches' Q |
-| REF | in | the reference latch's Q |
+| REF | in | the reference latch's Q, into one `sel_buf` |
 | CK | in | the stage registers' clock, rising edge |
 | CODE0 to CODE6 | out | the code, three CK edges after its sample |
 
@@ -50,15 +50,19 @@ bits, and the compares of bins 0 and 53 are made there from bits found early. Th
 makes the code for either value of the last bit, with the offset off and the end rules applied,
 lets the last bit choose between the two, and registers CODE, three CK edges after the sample.
 
-A position outside the chain takes REF or its complement, whichever compares to one below the
-chain and to zero above it, so no XNOR is needed per bin. A compare that selects drives its mux
-selects through `sel_buf`, an inverter pair whose output inverter is four times the gate width,
-one for each eight selects. Every register is a `dff` followed by a `sel_buf`, because the dff's
-own output pull-up (0.42/0.5 um) cannot charge a net across the block before its slave closes at
-ss, -40 C, 1.0 V. On the first drawn block that showed as a REF register whose Q never rose. The
-generator folds constant inputs away, so the offset's adders and the end rules type out no gate
-with a tied input. The block has 240 instances: 84 `mux2`, 62 `sel_buf`, 47 `dff`, 23 `xor2`,
-14 `inv`, 7 `nand2` and 3 `nor2`.
+A position outside the chain takes REF or its complement, whichever compares to one below the chain
+and to zero above it, so no XNOR is needed per bin. REF enters through one `sel_buf` beside the
+first-stage compares, because the reference latch's output inverter can carry no more than a gate or
+two within its pulse (REF from the reference latch, below). That buffer's output, `ref_in`, drives
+the three compares, a `sel_buf` for the mux inputs outside the chain and the REF registers, and the
+inverter of REF's complement, which has a `sel_buf` of its own. A compare that selects drives its
+mux selects through `sel_buf`, an inverter pair whose output inverter is four times the gate width,
+one for each eight selects. Every register is a `dff` followed by a `sel_buf`, because the dff's own
+output pull-up (0.42/0.5 um) cannot charge a net across the block before its slave closes at ss, -40
+C, 1.0 V. On the first drawn block that showed as a REF register whose Q never rose. The generator
+folds constant inputs away, so the offset's adders and the end rules type out no gate with a tied
+input. The block has 242 instances: 84 `mux2`, 64 `sel_buf`, 47 `dff`, 23 `xor2`, 14 `inv`, 7
+`nand2` and 3 `nor2`.
 
 `tests/test_encoder_logic.py` reads the block's netlist as xschem writes it, evaluates it cell by
 cell with the function written beside each cell's schematic (`LOGIC` in `cells/schematics.py`,
@@ -85,7 +89,7 @@ Bin 0 reads one and the search does not end at bin 53, so the code is 25 - 5 = 2
 ### The layout
 
 `layout/encoder.py` draws `tdc_encoder` from the instance list that `cells/tdc_encoder.py` types
-out, so that the drawing and the schematic come from one source. The 240 cells abut in three rows
+out, so that the drawing and the schematic come from one source. The 242 cells abut in three rows
 of about 400 um in the generator's order, except that each register, with the `sel_buf` on its Q,
 stands next to the gate that drives its D, or for a port, next to the first gate that reads it.
 The generator places the first stage's compares and their select drivers in the middle of the
@@ -107,19 +111,17 @@ them, and the VDD rails run right to another.
 
 | figure | value |
 |---|---|
-| size | 403.80 x 63.14 um |
-| rows | 3, the longest 400.2 um |
-| met3 tracks | 14, 20 and 26 from the top row down, at a pitch of 0.63 um |
-| met4 columns | 105, at a pitch of 0.63 um |
-| area (signoff) | 25,494 um2 |
-| wiring (signoff) | 4,354 fF |
-| devices | 2,570 |
+| size | 406.10 x 63.14 um |
+| rows | 3, the longest 402.5 um |
+| met3 tracks | 15, 19 and 26 from the top row down, at a pitch of 0.63 um |
+| met4 columns | 106, at a pitch of 0.63 um |
+| area (signoff) | 25,639 um2 |
+| wiring (signoff) | 4,420 fF |
+| devices | 2,582 |
 
-The figures are those of commit ffa83f5 (`signoff extract signoff/droop_monitor.toml tdc_encoder`
-for the wiring and devices).
-After `make views`, `signoff run signoff/droop_monitor.toml` passed drc, lvs and pex on the block
-along with the other 34 cells and ended SIGNOFF OPEN with only specification rows of the pending
-list open.
+The figures are those of commit 7109bb9 (`signoff run
+signoff/droop_monitor.toml --only drc,lvs,pex,rebuilt` for the area and wiring, which passed drc,
+lvs and pex on the block along with the other 34 cells, and `signoff extract` for the devices).
 
 ### Load on the latches
 
@@ -128,18 +130,19 @@ puts there. The schematic alone gave 3.0 to 5.9 fF. A latch that feeds a mux inp
 of one nfet (0.42/0.15 um) and one pfet (0.84/0.35 um), 3.0 fF at Cox = 8.33 fF/um2, and bin 26,
 which the first level compares directly, sees the two input devices of `xor2`'s AOI and its input
 inverter, 5.9 fF. On the extracted block (`signoff extract signoff/droop_monitor.toml`, commit
-ffa83f5) each T net carries the same gate figure plus every extracted capacitance that touches it,
+7109bb9) each T net carries the gates' Cox W L plus every extracted capacitance that touches it,
 which includes its port's rise to the top edge:
 
 | T input | drives | gates | wiring | load |
 |---|---|---|---|---|
-| 49 inputs | one mux input | 2.92 fF | 2.85 to 6.73 fF | 5.78 (T35) to 9.66 fF (T41) |
-| T0 | one mux input and a register's D | 2.92 fF | 6.49 fF | 9.42 fF |
-| T10, T26, T42 | a first-stage compare | 5.85 fF | 4.27 to 4.34 fF | 10.12 to 10.19 fF |
-| T53 | one mux input and a register's D | 2.92 fF | 9.19 fF | 12.11 fF |
+| 49 inputs | one mux input | 2.97 fF | 2.62 to 6.94 fF | 5.59 (T11) to 9.91 fF (T38) |
+| T0 | one mux input and a register's D | 2.97 fF | 6.71 fF | 9.68 fF |
+| T10, T26, T42 | a first-stage compare | 5.95 fF | 4.42 to 4.57 fF | 10.37 to 10.52 fF |
+| T53 | one mux input and a register's D | 2.97 fF | 9.22 fF | 12.20 fF |
 
-So the load runs from 5.78 fF on T35 to 12.11 fF on T53. The registers on T0 and T53 also load
-those two with the drains of the dff's input gate, which the table leaves out.
+So the load runs from 5.59 fF on T11 to 12.20 fF on T53. The registers on T0 and T53 also load
+those two with the drains of the dff's input gate, which the table leaves out. The sums were taken
+over the extracted netlist with a short script that is not kept.
 
 With that load the bins miss their current row. `benches/cell_current.sp` with each Q at 6 fF and
 at 11 fF in place of 2 fF, run once each with `signoff sim signoff/droop_monitor.toml cell_current
@@ -149,9 +152,31 @@ gives 3.71 and 4.09 uA a bin, against 3.40 uA with 2 fF and the row's 3.5 uA. So
 ports sit in placement order rather than bin order, so each T climbs to the top edge, and the
 plan's search trees laid out along the chain would put each mux input next to its latch.
 
-REF is the reference latch's Q and carries far more, 35.1 fF of gates and 103.5 fF of wiring by
-the same count. CK carries 105.2 fF of gates and 341.3 fF of wiring, for the clock tree that will
-drive it.
+REF is the reference latch's Q and drives the REF buffer's input alone: 2.97 fF of gates and
+2.83 fF of wiring by the same count, 5.81 fF, about as much as the lightest T input. Behind the
+buffer, `ref_in` carries 60.95 fF (23.79 fF of gates), REF's buffered copy for the mux inputs and
+registers 116.33 fF and REF's complement 94.90 fF. CK carries 106.88 fF of gates and 340.37 fF of
+wiring, for the clock tree that will drive it.
+
+### REF from the reference latch
+
+`benches/ref_drive.sp` drives the extracted block's REF input from one extracted `tdc_latch`. The
+latch is clocked by `tdc_pulse` and a `tdc_clock` stage that carries seven more latches, as a
+stage of the chain does, from CLK through a CLK buffer of two `inv` (100 ps edges behind
+100 ohm). Its D alternates every period, as REF does with the launch polarity, and is settled
+5 ns before each CLK edge; T and CK are held low, so that REF alone moves. `benches/ref_check.py`
+reads REF and `ref_in` 9.7 ns after each of the six CLK edges, just before the next edge clocks
+the registers, and counts a sample as lost where either is not at D's level or sits between 20
+and 80 % of the supply. The rows ref_lost (none) and ref_checks (at least 6) judge it at tt, ss
+and ff, -40 and 125 C, 1.0 and 1.5 V. On commit 7109bb9 (`signoff sim
+signoff/droop_monitor.toml ref_drive --at vdd=1.0,1.5 --at temp=-40,125`) no sample was lost at
+any of the 12 points.
+
+The latch's output inverter (0.42/0.15 and 0.42/0.5 um) has room for one gate and a short wire
+only, because its keeper is gated by Q: a Q that has not passed the keeper's trip point when the
+pulse closes is pulled back to the old level. So the sensor's route from the reference latch to
+REF must stay as short as a bin's route to its T input; the bench holds the block's own REF
+input only.
 
 ### Timing
 
@@ -166,41 +191,42 @@ stage is launched by CK, so its window is a period less the set-up, and its long
 the dff's CLK to Q and the `sel_buf` behind it. The dff's set-up and hold are the worse of its
 rising and falling figures from `benches/latch_timing.sp` at each point (389 and 27 ps at ss,
 -40 C, 318 and 51 ps at ss, 125 C, both run by hand with `signoff sim`, and 55 and 27 ps at ff,
--40 C, from doc/cells.md). The runs are those of commit ffa83f5:
+-40 C, from doc/cells.md). The runs are those of commit 7109bb9:
 
     PYTHONPATH=cells:src python3 benches/encoder_timing.py --corner ss --temp -40 --vdd 1.0 \
         --latch-q 2.813 --setup 0.389 --hold 0.027 --extracted --trace
 
 | stage | from | to | ss -40 C 1.0 V: longest, window, slack | ss 125 C 1.0 V: longest, window, slack |
 |---|---|---|---|---|
-| 1 | latches' Q | 23 registers | 6.69, 6.80, +0.11 ns | 5.42, 7.20, +1.78 ns |
-| 2 | CK | 17 registers | 10.00, 9.61, -0.39 ns | 9.60, 9.68, +0.08 ns |
-| 3 | CK | 7 CODE registers | 10.02, 9.61, -0.41 ns | 8.99, 9.68, +0.69 ns |
+| 1 | latches' Q | 23 registers | 8.56, 6.80, -1.77 ns | 6.88, 7.20, +0.32 ns |
+| 2 | CK | 17 registers | 9.97, 9.61, -0.36 ns | 9.43, 9.68, +0.25 ns |
+| 3 | CK | 7 CODE registers | 10.01, 9.61, -0.40 ns | 9.05, 9.68, +0.63 ns |
 
-The holds are taken at ff, -40 C, 1.5 V, where the latches reopen on the same CLK edge that
-clocks the registers and reach Q 521 ps after it. The first stage's registers on REF, T0 and T53
-take the latches' Q with no gate between, so their D moves 546 ps after CK, a hold slack of
-519 ps: the register clock may arrive up to 0.52 ns after CLK at that corner before a register
-takes the next sample. The later stages' registers see their first change 649 ps (stage 2) and
-1164 ps (stage 3) after CK, slacks of 622 and 1137 ps, less any skew of CK inside the block, which
-the capacitance-only extraction does not show. That covers the falling-edge hold case that the
-third review left to this table: with registers clocked on the rising edge, before the next pulse,
-the case is the reopened latch against the first stage's direct registers.
+The holds are taken at ff, -40 C, 1.5 V, where the latches reopen on the same CLK edge that clocks
+the registers and reach Q 521 ps after it. The first stage's registers on T0 and T53 take the
+latches' Q with no gate between, so their D moves 603 ps after CK, a hold slack of 576 ps: the
+register clock may arrive up to 0.57 ns after CLK at that corner before a register takes the next
+sample. REF's registers sit behind two `sel_buf`. The later stages' registers see their first change
+648 ps (stage 2) and 1191 ps (stage 3) after CK, slacks of 621 and 1164 ps, less any skew of CK
+inside the block, which the capacitance-only extraction does not show. That covers the falling-edge
+hold case that the third review left to this table: with registers clocked on the rising edge,
+before the next pulse, the case is the reopened latch against the first stage's direct registers.
 
 CODE is valid three periods after its sample: it is registered on the third CK edge after the
 sample's CLK edge, and holds until the fourth.
 
-The table does not close finding C1. At ss, 125 C every slack is positive but the second stage's
-0.08 ns is thin, and the same run read 11 of its 12 codes right. At ss, -40 C the second and third
-stages miss by about 0.4 ns and the run read 6 of 12 right. At ff, -40 C, 1.5 V all 12 were right,
-and at tt, -40 C, 1.0 V, with a dff set-up of 200 ps taken without a measurement, all 12 as well.
-`--trace` names each stage's latest chain at ss, -40 C:
+The table does not close finding C1. At ss, 125 C every slack is positive, the second stage's
+0.25 ns the thinnest, and the same run read all 12 codes right. At ss, -40 C the first stage
+misses by 1.77 ns, because REF reaches the compares through the REF buffer, and the second and
+third stages by about 0.4 ns; the run read 4 of 12 right. At ff, -40 C, 1.5 V all 12 were right,
+and at tt, -40 C, 1.0 V, with a dff set-up of 200 ps taken without a measurement, all 12 as well,
+with slacks of +2.26, +2.95 and +2.72 ns. `--trace` names each stage's latest chain at ss, -40 C:
 
 | stage | latest chain, ns after the launch |
 |---|---|
-| 1 | REF at 0.03, first-stage compare 1.28, its `sel_buf` 3.52, first window mux 5.49, second 6.69 |
-| 2 | REF register at 2.77, its `sel_buf` 4.72, a compare 7.21, its `sel_buf` 8.97, window muxes 8.72 and 10.00 |
-| 3 | register at 2.23, its `sel_buf` 3.41, the top match 3.97 to 6.06, the end rules' `sel_buf` 7.29, end-rule mux 9.29, last bit's mux 10.02 |
+| 1 | `ref_in` at 0.83, first-stage compare 2.65, its `sel_buf` 5.23, window muxes 7.32 and 8.56 |
+| 2 | REF register at 2.78, its `sel_buf` 4.57, a compare 5.65, the adders' `sel_buf` 7.12, an adder's inverter 8.23 and `xor2` 9.97 |
+| 3 | register at 3.41, its `sel_buf` 5.21, mux levels 6.60 and 8.56, last bit's mux 10.01 |
 
 Every stage spends most of its time in `sel_buf` and mux levels of 1.2 to 2.5 ns each: the gates
 are at the minimum width with lvt pfets at L 0.35 um, and each net carries about 18 fF of wiring
@@ -208,8 +234,9 @@ on average. The dff's CLK to Q is 2.4 ns of each later stage. The first drawn bl
 first-stage levels in series and a compare after each mux, settled 11.53 ns after the latches' Q
 (`benches/encoder_stage1.py`, since replaced, on the block of ef3ea63). The working copies
 between that block and this one were timed with the same bench and not kept. What is left to do
-is a stronger select driver than `sel_buf`, or fewer select loads a stage, for about 0.5 ns in
-each of the second and third stages at ss, -40 C.
+at ss, -40 C is about 1.8 ns in the first stage, where the REF buffer's edge and the compare
+behind it are slower than the ideal REF they replaced, and about 0.4 ns in each of the second and
+third, for example a stronger select driver than `sel_buf`, or fewer select loads a stage.
 
 ### The bench
 
@@ -266,20 +293,21 @@ follow the third CK edge after each edge's first sample, and prints `encoder_cur
 worse of the two. The current that the ideal sources spend on the T, REF and CK wiring is not
 counted, so the figure is the block's own.
 
-The whole sign-off of commit 68d1029 (`.ci/run` on a clean clone) judged the block at every corner,
-temperature and supply of the rows:
+`signoff sim signoff/droop_monitor.toml encoder` on commit 7109bb9 judged the block at every
+corner, temperature and supply of the rows:
 
 | corner | encoder_errors at 1.0 V, -40, 27, 125 C | at 1.5 V | encoder_checks | encoder_current at 1.2 V, -40, 27, 125 C |
 |---|---|---|---|---|
-| tt | 0, 0, 0 | 0, 0, 0 | 16 everywhere | 280.9, 292.9, 355.3 uA |
-| ss | 12, 4, 2 | 0, 0, 0 | 16 everywhere | 273.3, 284.3, 302.1 uA |
-| ff | 0, 0, 0 | 0, 0, 0 | 16 everywhere | 282.4, 301.8, 528.1 uA |
+| tt | 0, 0, 0 | 0, 0, 0 | 16 everywhere | 297.8, 311.7, 383.7 uA |
+| ss | 9, 5, 1 | 0, 0, 0 | 16 everywhere | 289.8, 300.2, 320.9 uA |
+| ff | 0, 0, 0 | 0, 0, 0 | 16 everywhere | 314.8, 364.2, 600.5 uA |
 
 So the block gives the model's code for every sample at tt and ff, and at ss at 1.5 V, and misses
-only at ss, 1.0 V, where its second and third stages run past the period (Timing above). The
-current misses the 65 uA row at every point, by four to eight times (Current by hand below). At
-ff, 125 C it is about 230 uA above the other points, most likely the leakage of 2,570 devices at
-that corner; the bench does not measure leakage apart, so that is not shown.
+only at ss, 1.0 V, where its stages run past the period (Timing above). The current misses the
+65 uA row at every point, by four to nine times (Current by hand below). At ff, 125 C it is about
+240 uA above the other points, most likely the leakage of 2,582 devices at that corner; the
+bench does not measure leakage apart, so that is not shown. In the quiet end of each period at
+ff, 27 C the block still draws 10 to 13 uA.
 
 Before the changes of finding C1 the first drawn block (commit 3ee57aa, one `signoff sim` run each)
 read all 16 codes wrong at ss, -40 C, 1.0 V, and 16, 15 and 13 at tt, 1.0 V and -40, 27 and
@@ -315,8 +343,19 @@ That is (1917.9 + 317.7 + 352.2 + 369.9 + 273.3) / 2 + 648.1 = 2264 fF a period,
 1.2 V x 100 MHz = 272 uA, against 253.3 uA (edge at bin 27) and 292.9 uA (edge at bin 51) from the
 bench at tt, 27 C, 1.2 V (`signoff sim signoff/droop_monitor.toml encoder --corner tt --at temp=27
 --at vdd=1.2`, commit ffa83f5). The hand count does not see glitches, which the bench does, and
-counts every gate with its whole Cox W L. CK itself (468.6 fF with its gates), T (434.6 fF in all)
-and REF (147.5 fF) are charged by the bench's sources and are in neither figure.
+counts every gate with its whole Cox W L. CK itself (468.6 fF with its gates) and T (434.6 fF in
+all) are charged by the bench's sources and are in neither figure.
+
+That count is of the block before the REF buffer. The REF buffer and REF's buffered copy charge
+205.1 fF more each time REF rises (`ref_in`, the copy's net and the two buffers' inner nodes,
+extracted wiring and Cox W L only, commit 7109bb9), 12.3 uA at 1.2 V and 100 MHz, so about 284 uA by
+hand. The bench on that commit reads 274.4 and 311.7 uA at tt, 27 C, 18.8 uA above the earlier 292.9
+uA, and up to 72 uA more at ff. The rest is glitches in the first-stage compares: T flips at the
+latches' CLK to Q and `ref_in` one buffer later, so each compare pulses once a period and drives its
+select trees. A copy of the ff, 27 C current run's deck that also saved those nets, run by hand with
+ngspice, had bin 26 and REF cross half the supply at 51.84 and 51.92 ns, `ref_in` at 52.26 ns, and
+the position 31 compare high from 52.08 to 52.55 ns. The bench's REF source now charges only the
+block's REF input, 5.8 fF.
 
 The row's 65 uA is the plan's allowance for about 35 register bits at 1.5 uA a bit and the
 selected-bit compare. It assumed that the mux trees stay quiet, but the trees select raw latch

@@ -84,6 +84,7 @@ budget) for what is not drawn yet:
 | delay line | N times a line element, one edge a period, the mean of its rise and fall energy and leakage |
 | bins | M times a bin element, one edge a period, and the latch's energy when Q takes a new value (`tdc_latch`) |
 | reference latch | one more bin |
+| REF buffers in the encoder | 205.1 fF from the supply each time REF rises, every other period: the drawn encoder's REF input buffer and REF buffer with `ref_in`, REF's buffered copy and their inner nodes (extracted wiring and Cox W L, doc/sensor.md) |
 | CLK buffer, pulse and first spine stage | `clk_spine` less the leakage of its eight `tdc_bin_l35`, which the bins count already |
 | further spine stages | ceil((M + 1) / 8) - 1 times `tdc_clock`, less its eight bins' leakage |
 | encoder (allowance) | 65 uA at 48 bins and 70 uA at 64, on a line through them |
@@ -96,24 +97,24 @@ neither `clk_spine` nor `tdc_clock`, so it is not counted.
 
 ## Result
 
-`weydroopsizer size --mv-per-bin 10` on the committed models (commit 9c6127f):
+`weydroopsizer size --mv-per-bin 10` on the committed models (commit 7109bb9):
 
 | rank | line | N | R | bins | M | step at 1.2 V, tt, 27 C | current |
 |---|---|---|---|---|---|---|---|
-| 1 | `dl_buffer_l70` | 7 | 4 | `tdc_bin_w64_l35` | 54 | 13.51 mV/bin | 406.3 uA |
-| 2 | `dl_buffer_l50` | 13 | 7 | `tdc_bin_w64_l35` | 56 | 13.51 mV/bin | 429.0 uA |
-| 3 | `dl_tgate_l50` | 10 | 5 | `tdc_bin_w64_l35` | 55 | 13.89 mV/bin | 409.9 uA |
-| 4 | `dl_buffer_l35` | 24 | 14 | `tdc_bin_w64_l35` | 56 | 13.89 mV/bin | 449.8 uA |
-| 5 | `dl_buffer_l50` | 12 | 6 | `tdc_bin_w64_l35` | 51 | 14.29 mV/bin | 403.8 uA |
+| 1 | `dl_buffer_l70` | 7 | 4 | `tdc_bin_w64_l35` | 54 | 13.51 mV/bin | 418.6 uA |
+| 2 | `dl_buffer_l50` | 13 | 7 | `tdc_bin_w64_l35` | 56 | 13.51 mV/bin | 441.3 uA |
+| 3 | `dl_tgate_l50` | 10 | 5 | `tdc_bin_w64_l35` | 55 | 13.89 mV/bin | 422.2 uA |
+| 4 | `dl_buffer_l50` | 12 | 6 | `tdc_bin_w64_l35` | 51 | 14.29 mV/bin | 416.1 uA |
+| 5 | `dl_tgate_l35` | 17 | 9 | `tdc_bin_w64_l35` | 54 | 14.29 mV/bin | 428.5 uA |
 
-No candidate reaches 10 mV/bin. The finest that holds is 13.51 mV/bin, and the gap binds: a finer
-step needs more bins for the same span at ss, -40 C, where the supply moves the code most, and
-more bins need a larger gap, which the 0.64/1.28 um bin cannot give. The nearest candidate that
-fails only the gap, `dl_buffer_l50` x 14 with 63 bins of `tdc_bin_w64_l35` at 11.63 mV/bin, has a
-gap of 28.7 bins against the 31.5 it needs. The faster 1.0/2.0 um bin gives the gap but passes
-450 uA before it reaches a finer step (doc/figures/size_step_current.png, hollow points). The
-winner's span at ss, -40 C is 50 bins of the 50 its 54 bins allow, and its gap at ss, 125 C is
-27.95 bins against 27.
+No candidate reaches 10 mV/bin. The finest that holds is 13.51 mV/bin, and the current binds: of
+the 1,455 line lengths nearer the request, 4 fail only one condition and 3 of those fail the
+current. The nearest, `dl_buffer_l50` x 12 with 64 bins of `tdc_bin_w100_l35` at 12.50 mV/bin, is
+predicted at 500.5 uA against 450 uA. A finer step needs more bins for the same span at ss,
+-40 C, where the supply moves the code most, and more bins need a larger gap, which the
+0.64/1.28 um bin cannot give; the faster 1.0/2.0 um bin gives the gap but passes 450 uA first
+(doc/figures/size_step_current.png, hollow points). The winner's span at ss, -40 C is 50 bins of
+the 50 its 54 bins allow, and its gap at ss, 125 C is 27.95 bins against 27.
 
 ## Worked examples
 
