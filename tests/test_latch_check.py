@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, value
 
 sys.path.append(os.path.join(ROOT, "benches"))
 
@@ -17,15 +17,6 @@ SCRIPT = os.path.join(ROOT, "benches", "latch_check.py")
 def ramp(*points):
     """A piecewise-linear signal from (ns, volts) points."""
     return [(t * NS, v) for t, v in points]
-
-
-def value(signal, t):
-    if t <= signal[0][0]:
-        return signal[0][1]
-    for (t0, v0), (t1, v1) in zip(signal, signal[1:]):
-        if t <= t1:
-            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-    return signal[-1][1]
 
 
 def write(path, signals, end=20.0):

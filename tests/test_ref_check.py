@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, value
 
 sys.path.append(os.path.join(ROOT, "benches"))
 
@@ -21,15 +21,6 @@ CLK = [(0, 0), (5.0, 0), (5.1, 1), (10.0, 1), (10.1, 0), (15.0, 0), (15.1, 1), (
 D = [(0, 1), (10.0, 1), (10.1, 0), (20.0, 0), (20.1, 1)]
 # REF follows D's sample about 2 ns after each edge
 REF = [(0, 1), (17.0, 1), (17.2, 0), (27.0, 0), (27.2, 1)]
-
-
-def value(signal, t):
-    if t <= signal[0][0]:
-        return signal[0][1]
-    for (t0, v0), (t1, v1) in zip(signal, signal[1:]):
-        if t <= t1:
-            return v0 + (v1 - v0) * (t - t0) / (t1 - t0)
-    return signal[-1][1]
 
 
 def write(path, signals, end=35.0):
