@@ -155,17 +155,17 @@ class Encoder:
         # the complement's buffer goes first, then the inverter and REF's buffer with their
         # registers, and the input's buffer last, next to the compares. Its output has a name
         # of its own, ref_in, for the bench that drives REF from the reference latch.
-        ref_compare = "ref_in"
-        block.add("sel_buf", A="REF", Y=ref_compare)
-        ref_bar = block.net("sel_buf", A=block.inverse(ref_compare))
-        ref = block.net("sel_buf", A=ref_compare)
+        ref_in = "ref_in"
+        block.add("sel_buf", A="REF", Y=ref_in)
+        ref_bar = block.net("sel_buf", A=block.inverse(ref_in))
+        ref = block.net("sel_buf", A=ref_in)
         own = block.instances[start:]
         block.instances[start:] = [own[2], own[1], own[3], own[0]]
-        b5 = self.compare(leaf(31), 31, ref_compare, ref_bar)
+        b5 = self.compare(leaf(31), 31, ref_in, ref_bar)
         b5_selects = self.drivers(b5, 16)
-        lower = self.compare(leaf(15), 15, ref_compare, ref_bar)
+        lower = self.compare(leaf(15), 15, ref_in, ref_bar)
         lower_selects = self.drivers(lower, 15)
-        upper = self.compare(leaf(47), 47, ref_compare, ref_bar)
+        upper = self.compare(leaf(47), 47, ref_in, ref_bar)
         upper_selects = self.drivers(upper, 15)
         b4 = block.mux(lower, upper, next(b5_selects))
         middle = len(block.instances)

@@ -41,8 +41,8 @@ LOGGER_UA = 55.0
 REGISTER_FILE_UA = 55.0
 # The drawn encoder's REF input buffer and REF buffer: what they charge each time REF rises, in
 # fF, the extracted wiring and the gates' Cox W L of ref_in, REF's buffered net and the two
-# buffers' inner nodes (doc/sensor.md, REF from the reference latch). REF rises every other
-# period, as the launch polarity alternates.
+# buffers' inner nodes (doc/sensor.md, Current by hand). REF rises every other period, as the
+# launch polarity alternates.
 REF_BUFFERS_FF = 205.1
 
 RANKED = 10
