@@ -20,7 +20,7 @@ prediction is made is in doc/sizing.md.
 | encoder gap | 27.95 bins at worst (ss, 125 C), more than 27 needed |
 | polarity split | 0.327 bins at worst (tt, 125 C) |
 | reference tap margin | 1280.5 ps at worst |
-| supply current | 418.63 uA at ff, 125 C, 1.2 V, 100 MHz, allowances included |
+| supply current | 418.63 uA at ff, 125 C, 1.2 V, 100 MHz, allowances included; the encoder's figure is the plan's allowance, and the drawn encoder measures 600.5 uA at ff, 125 C (doc/sensor.md, The bench), so the monitor misses row 6 there |
 
 The request of 10 mV/bin is finer than what holds, and the current binds (doc/sizing.md, Result).
 
@@ -45,7 +45,11 @@ sweep supplies (50 mV apart) of the 200 mV window centred at the supply given, i
 ![Predicted code against VDD](figures/size_codes.png)
 
 The file also holds, for each corner and temperature, the supply in mV at the middle of each
-code's interval, for turning a code read from the sensor back into a supply.
+code's interval. The codes, settings and supplies in the file are the models', whose sample path
+is one spine stage with no trunk, so a drawn sensor of more than eight bins reads lower codes than
+these at the upper supplies, and the table is not for reading a supply back until `vsweep` has
+measured the sensor. As a failing case: a sensor assembled from these cells and calibrated at
+1.0 V reads the supply low through the table, by several codes, at every corner and temperature.
 
 ## Current
 
@@ -58,13 +62,13 @@ code's interval, for turning a code read from the sensor back into a supply.
 | REF buffers in the encoder | 12.31 |
 | CLK buffer, pulse and first spine stage | 22.27 |
 | further spine stages | 69.51 |
-| allowance: encoder | 66.88 |
+| allowance: encoder | 66.88, the plan's allowance; the drawn encoder measures 600.5 uA at ff, 125 C (doc/sensor.md, The bench), so the monitor misses row 6 there |
 | allowance: routes to the search trees | 21.09 |
 | allowance: logger | 55 |
 | allowance: register file | 55 |
 | total | 418.63 |
 
-The allowances are the plan's figures for the parts not drawn yet.
+The allowances are the plan's figures, for the parts not drawn yet and for the drawn encoder.
 
 ## Step against current
 

@@ -25,7 +25,9 @@ The launch edge leaves LAUNCH phi before the CLK edge that samples it. It takes 
 (`launch_path`, with the row of OUT's sense), N line stages, and then the bins. Each stage and bin
 takes the model of the edge sense at its input, so an inverting element alternates between its
 rise and fall models. A bin's latch takes the edge when the bin's output, plus the aperture of
-that output's sense (`tdc_latch`), arrives before P falls (`clk_spine`, its fall row). The code is
+that output's sense (`tdc_latch`), arrives before P falls (`clk_spine`, its fall row). That row is
+one spine stage with its eight bins; the further spine stages that a sensor of more than eight bins
+hangs on `tdc_pulse`, and the trunk that carries PULSE_N to them, are not modelled. The code is
 the number of latches that take the edge. Between whole codes the position runs on linearly to
 the next latch's capture time, so the position is a continuous curve whose floor is the code.
 This is the plan's k(V) = (phi + S - L - D - a) / t worked bin by bin, with each edge's own
