@@ -29,7 +29,7 @@ xload5 vss p pb q5 vdd vss tdc_latch
 xload6 vss p pb q6 vdd vss tdc_latch
 xload7 vss p pb q7 vdd vss tdc_latch
 
-* T0 to T53 and CK low, then REF, CK and CODE0 to CODE6
+* T0 to T53 low, REF from the latch, CK low, CODE0 to CODE6 left open, VDD and VSS
 xenc vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss

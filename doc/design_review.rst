@@ -365,21 +365,21 @@ where the plan expects about 300 ps), and the cases above move with it, so each 
 again on the extracted bin once it exists.
 
 None of R2-1 to R2-9 is covered in full yet, and each has its ``review:`` row on
-``signoff/pending``. R2-6 is covered in part: the size step checks the gap at the supply where
-each polarity's position crosses 0, at every pair, against M/2 for the centred search of D1
-rather than the 32 bins above, and its pytest works the gap against the search over every edge
-position. The multi-launch ``vsweep`` run waits. R2-8 is covered in part: the size step takes the
-lower of the two polarities' codes in calibration and holds the higher polarity's code at vmax,
-one setting later, to M - 1 (the top condition, ``tests/test_size.py``). The search on alternating
-code tables and ``vsweep`` wait. R2-5 and R2-9 are covered in part: the encoder model applies
-underflow first and then overflow, and the typed-out ``tdc_encoder`` carries bins 0 and M - 1
-through its stage registers with their own sample and gives the model's code for every valid
-pattern (``tests/test_encoder.py`` with the patterns above, ``tests/test_encoder_logic.py``). The
-encoder's bench (``benches/encoder.py``) runs the underflow sample and both sides of the overflow
-rule on the drawn block at every corner and temperature, and reads the model's code for all 16
-samples at every point but ss, 1.0 V, where it misses 9, 5 and 1 of them at -40, 27 and 125 C on
-timing (finding C1, commit 7109bb9), so the bench part of both stays open. With 54 bins no valid pattern reaches the overflow rule itself: the search
-returns 54 when every bin has passed.
+``signoff/pending``. R2-6 is covered in part: the size step checks the gap at the supply where each
+polarity's position crosses 0, at every pair, against M/2 for the centred search of D1 rather than
+the 32 bins above, and its pytest works the gap against the search over every edge position. The
+multi-launch ``vsweep`` run waits. R2-8 is covered in part: the size step takes the lower of the two
+polarities' codes in calibration and holds the higher polarity's code at vmax, one setting later, to
+M - 1 (the top condition, ``tests/test_size.py``). The search on alternating code tables and
+``vsweep`` wait. R2-5 and R2-9 are covered in part: the encoder model applies underflow first and
+then overflow, and the typed-out ``tdc_encoder`` carries bins 0 and M - 1 through its stage
+registers with their own sample and gives the model's code for every valid pattern
+(``tests/test_encoder.py`` with the patterns above, ``tests/test_encoder_logic.py``). The encoder's
+bench (``benches/encoder.py``) runs the underflow sample and both sides of the overflow rule on the
+drawn block at every corner and temperature, and reads the model's code for all 16 samples at every
+point but ss, 1.0 V, where it misses 9, 5 and 1 of them at -40, 27 and 125 C on timing (finding C1,
+commit 7109bb9), so the bench part of both stays open. With 54 bins no valid pattern reaches the
+overflow rule itself: the search returns 54 when every bin has passed.
 
 Third review: sampling latches and the current budget
 =====================================================
