@@ -121,3 +121,25 @@ def test_the_script_fails_on_a_garbled_file(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, str(path)], capture_output=True, text=True)
     assert done.returncode == 1
     assert "not a number" in done.stderr
+
+
+def test_the_deck_steps_no_larger_than_its_checked_step():
+    """The deck's largest step is the one held against a 20 ps step (doc/sensor.md, REF from the
+    reference latch); 0.5 ns lost samples that finer steps keep."""
+    with open(os.path.join(ROOT, "benches", "ref_drive.sp")) as handle:
+        trans = [line.split() for line in handle if line.split()[:1] == ["tran"]]
+    assert len(trans) == 1
+    words = trans[0]
+    assert len(words) == 5, "the deck must name its largest step"
+    assert picoseconds(words[4]) <= 100
+
+
+def picoseconds(text):
+    scale = {"p": 1, "n": 1e3}
+    return round(float(text[:-1]) * scale[text[-1]], 3)
+
+
+def test_the_step_reading_tells_units_apart():
+    assert picoseconds("0.1n") == 100
+    assert picoseconds("0.5n") > 100
+    assert picoseconds("20p") == 20
