@@ -467,7 +467,7 @@ name the runs that cover each finding now, all on extracted cells.
      - every code
      - REF enters through one ``sel_buf``.
      - Rows ref_lost, ref_lost_mid.
-     - In part: none lost at the supply ends; at 1.2 V the latch itself loses samples.
+     - Covered: none lost at the rows' 18 points.
 
 Held by the reader: the falling-edge register's hold against the reopened latch at ff -40 C,
 1.5 V (the latch reaches it 110 to 150 ps after CLK falls, and a flop kept its value with 120 ps

@@ -177,12 +177,15 @@ about 62 minutes there before the `ref_drive` bench below, still past the 60-min
 `benches/ref_drive.sp` feeds the rows ref_lost and ref_checks at tt, ss and ff, -40 and 125 C, 1.0
 and 1.5 V, so 12 runs, and ref_lost_mid at 1.2 V, -40 and 27 C, 6 more. One run simulates 65 ns of
 the extracted encoder with one reference latch, a pulse generator, a spine stage and seven load
-latches, at a 20 ps step with a 0.5 ns largest step, and `benches/ref_check.py` reads it after. On
-commit 7109bb9, the 12 runs of `signoff sim signoff/droop_monitor.toml ref_drive --at vdd=1.0,1.5
---at temp=-40,125`, timed with the shell's `time` on 8 cores, took 166 s of wall time and 863 s of
-user CPU time (about 72 s a run), so about 7 minutes on 2 cores for those 12 and about 11 minutes
-for all 18, and CI about 73 minutes there against the 60-minute limit. Nearly all of a run is the
-encoder's 2,582 devices, although only its REF nets move.
+latches, at a 20 ps step with a 0.1 ns largest step, and `benches/ref_check.py` reads it after.
+The largest step was 0.5 ns before, and that step lost samples that finer ones keep
+(doc/sensor.md, REF from the reference latch). With the deck of commit 5c97c53, the 27 runs of
+`signoff sim signoff/droop_monitor.toml ref_drive --at vdd=1.0,1.2,1.5 --at temp=-40,27,125`,
+timed with the shell's `time` on 8 cores beside one more ngspice run, took 726 s of wall time and
+4,471 s of user CPU time, about 166 s a run against about 72 s with the 0.5 ns step. The 18 runs
+of CI then take about 3,000 s of one core, about 25 minutes on 2 cores, so CI would take about
+87 minutes there against the 60-minute limit. Nearly all of a run is the encoder's 2,582
+devices, although only its REF nets move.
 
 `benches/encoder_timing.py` is run by hand, not in CI. One run simulates 151 ns (12 samples and
 three periods) at a 20 ps step with a 0.5 ns largest step and saves every register input. It

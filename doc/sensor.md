@@ -168,29 +168,21 @@ stage of the chain does, from CLK through a CLK buffer of two `inv` (100 ps edge
 reads REF and `ref_in` 9.7 ns after each of the six CLK edges, just before the next edge clocks
 the registers, and counts a sample as lost where either is not at D's level or sits between 20
 and 80 % of the supply. The rows ref_lost (none) and ref_checks (at least 6) judge it at tt, ss
-and ff, -40 and 125 C, 1.0 and 1.5 V. On commit 7109bb9 (`signoff sim
-signoff/droop_monitor.toml ref_drive --at vdd=1.0,1.5 --at temp=-40,125`) no sample was lost at
-any of the 12 points.
+and ff, -40 and 125 C, 1.0 and 1.5 V, and ref_lost_mid (none) at 1.2 V, -40 and 27 C. On
+commit 5c97c53, `signoff sim signoff/droop_monitor.toml ref_drive --at vdd=1.0,1.2,1.5 --at
+temp=-40,27,125` lost no sample at any of its 27 points.
 
-Inside the supply range REF does not hold yet. The row ref_lost_mid runs the same bench at 1.2 V,
--40 and 27 C. On the cells of commit 7109bb9 it lost 2, 2 and 1 of 6 samples at tt, ss and ff,
--40 C, 2 at ss, 27 C, and none at tt and ff, 27 C. The same command run by hand at 1.25 V lost 2
-at ss, -40 C and none at the other -40 and 125 C points, and at 27 C none at 1.0, 1.25 and
-1.5 V. The lost samples are the rising ones: during the pulse x falls, but Q, pulled up through
-the output pfet (0.42/0.5 um), has not risen far when P falls, and the keeper's pull-up, which Q
-gates and the pulse does not, restores x. A copy of the deck with a 2 fF capacitor in place of
-the block, run by hand with `signoff sim`, lost 3 of 6 at ss, -40 C, 1.2 V, so the block's load
-is not the cause there, and every bin's latch is the same cell on the same kind of pulse. With an
-ideal CLK edge into `tdc_pulse` in place of the CLK buffer that copy lost none there, and
-`benches/cell_current.sp`, whose latch_errors row drives `tdc_pulse` from an ideal CLK at 1.0 and
-1.5 V only, does not see it. What is left is the latch itself, for example a keeper driven from
-an inner node rather than from Q; that changes the bins' latch, and its characterisation and
-the sizing with it.
+The deck's largest step is 0.1 ns. The rising samples are the close ones: x falls during the
+pulse, Q rises behind the output pfet (0.42/0.5 um), and the keeper's pull-up, which Q gates,
+restores x after the pulse unless Q has passed the keeper's trip point. At ss, -40 C, 1.2 V, Q at
+the close of the third pulse is 0.986 V with a 0.1 ns or a 20 ps largest step, 0.950 V with
+0.2 ns, and 0.144 V with 0.5 ns (copies of the deck run by hand with ngspice on the cells of
+commit 97d8ce7). The 0.5 ns step, the deck's before, lost rising samples at tt, ss and ff, -40 C
+and at ss, 27 C, 1.2 V that the finer steps keep.
 
-The latch's output inverter (0.42/0.15 and 0.42/0.5 um) has room for one gate and a short wire
-only, because its keeper is gated by Q: a Q that has not passed the keeper's trip point when the
-pulse closes is pulled back to the old level. So the sensor's route from the reference latch to
-REF must stay as short as a bin's route to its T input; the bench holds the block's own REF
+The latch's output inverter (0.42/0.15 and 0.42/0.5 um) drives Q, and its keeper is gated by Q,
+so a Q much slower than the pulse loses the sample. The sensor's route from the reference latch
+to REF must stay as short as a bin's route to its T input; the bench holds the block's own REF
 input only.
 
 ### Timing
