@@ -36,8 +36,8 @@ xenc vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + ref vss c0 c1 c2 c3 c4 c5 c6 vdd vss tdc_encoder
 
 * The largest step is 0.1 ns. At ss, -40 C, 1.2 V, REF read at the third pulse's close is within
-* 1 mV of a run with a 20 ps largest step; with 0.5 ns it was 0.84 V lower, and samples were lost
-* that the finer runs keep (doc/sensor.md, REF from the reference latch).
+* 1 mV of runs with a 20 ps and a 5 ps largest step; with 0.5 ns it was 0.84 V lower, and samples
+* were lost that the finer runs keep (doc/sensor.md, REF from the reference latch).
 .control
 set num_threads=1
 tran 20p 65n 0 0.1n
