@@ -178,7 +178,7 @@ restores x after the pulse unless Q has passed the keeper's trip point. At ss, -
 the close of the third pulse is 0.986 V with a 0.1 ns, a 20 ps or a 5 ps largest step, 0.950 V
 with 0.2 ns, and 0.144 V with 0.5 ns (copies of the deck run by hand with ngspice on the cells
 of commit 97d8ce7). The 0.5 ns step, the deck's before, lost rising samples at tt, ss and ff, -40 C
-and at ss, 27 C, 1.2 V that the finer steps keep.
+and at ss, 27 C, 1.2 V (`signoff sim` on commit 7109bb9) that the finer steps keep.
 
 The latch's output inverter (0.42/0.15 and 0.42/0.5 um) drives Q, and its keeper is gated by Q,
 so a Q much slower than the pulse loses the sample. The sensor's route from the reference latch
