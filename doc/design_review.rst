@@ -421,7 +421,9 @@ name the runs that cover each finding now, all on extracted cells.
        9.61 ns, so they miss by about 0.4 ns, and 4 of 12 codes read right there. At ss 125 C
        every slack is positive (+0.32, +0.25, +0.63 ns), and ff -40 C, 1.5 V holds with 0.57 ns
        or more. The encoder's bench reads every code right except at ss, 1.0 V (9, 5 and 1 of 16
-       wrong at -40, 27 and 125 C, commit 7109bb9). Stays open until every stage closes at ss
+       wrong at -40, 27 and 125 C, commit 7109bb9). At ss -40 C, 1.1 V, with T and REF from
+       sampling latches, the block also reads a wrong code (a run outside the project's benches,
+       not kept), a supply that the bench does not run. Stays open until every stage closes at ss
        -40 C (a stronger select driver than ``sel_buf``, or fewer select loads a stage).
    * - C2
      - The budget left out activity that transparent latches bring, and its lines did not add

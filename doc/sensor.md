@@ -310,7 +310,9 @@ corner, temperature and supply of the rows:
 | ff | 0, 0, 0 | 0, 0, 0 | 16 everywhere | 314.8, 364.2, 600.5 uA |
 
 So the block gives the model's code for every sample at tt and ff, and at ss at 1.5 V, and misses
-only at ss, 1.0 V, where its stages run past the period (Timing above). The current misses the
+at ss, 1.0 V, where its stages run past the period (Timing above). At ss, -40 C it also reads a
+wrong code at 1.1 V, with T and REF from sampling latches (a run outside the project's benches,
+not kept), a supply that the bench does not run. The current misses the
 65 uA row at every point, by four to nine times (Current by hand below). At ff, 125 C it is about
 240 uA above the other points, most likely the leakage of 2,582 devices at that corner; the
 bench does not measure leakage apart, so that is not shown. In the quiet end of each period at
